@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# Makefile : netlists, tests and sign-off of the hogback amplifier
+# ----------------------------------------------------------------------------
+
+export PDK_ROOT ?= /opt/pdk
+export PDK      := ihp-sg13g2
+PYTHON          ?= python3
+CORNER          ?= tt_3v3_27c
+CONFIG          := signoff/hogback.toml
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.inc) \
+            build/netlist/hb_testctrl.spice
+STDLIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+.PHONY: all netlist test logic check clean
+.DELETE_ON_ERROR:
+
+# ----------------------------------------------------------------------------
+# Main job: whole amplifier at one corner
+# ----------------------------------------------------------------------------
+
+all: netlist
+	@for bench in function ac noise supply; do \
+	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 | grep -v '^row\|^Not a sign-off' || exit 1; \
+	done
+
+# ----------------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem wants a writable ~/.xschem, so give it a home inside build/
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist build/home/.xschem
+	cd build/netlist && HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  -o . --tcl 'set undo_type memory' ../../xschem/$*.sch
+	! grep -q 'net[0-9]' $@
+
+# plain subcircuits for hand-run block benches
+build/netlist/%.inc: build/netlist/%.spice
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
+
+build/syn/hb_testctrl.v: rtl/hb_testctrl.sv syn/hb_testctrl.ys
+	@mkdir -p build/syn
+	test -f $(STDLIB)
+	ln -sf $(STDLIB) build/syn/sg13g2_stdcell_typ_1p20V_25C.lib
+	TMPDIR=/tmp yosys -q -l build/syn/yosys.log -s syn/hb_testctrl.ys
+
+build/netlist/hb_testctrl.spice: build/syn/hb_testctrl.v scripts/verilog_to_spice.py
+	@mkdir -p build/netlist
+	$(PYTHON) scripts/verilog_to_spice.py $< $@
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+logic:
+	$(PYTHON) benches/logic.py
+
+check: netlist test logic
+	signoff run $(CONFIG); status=$$?; \
+	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

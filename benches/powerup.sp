@@ -1,0 +1,50 @@
+* powerup: settling after power-up in both supply orders, trst_n left open
+
+.include ../spice/hogback.spice
+.include harness.spice
+
+.param t_vdd=0.1u t_vddd=15u
+
+* supplies: the DC values serve the operating point, the ramps the transients
+vdd   vdd  0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
+vddd  vddd 0 dc {vddd} pwl(0 0 {t_vddd} 0 {t_vddd+1u} {vddd})
+vref  vref 0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
+iref  vref iref 50u
+
+* 10 mV differential input, so a dead stage cannot pass for a settled output
+ecm   cm   0 vdd 0 0.5
+vsp   sp   cm dc 5m  ac 0.5
+vsn   sn   cm dc -5m ac 0.5 180
+rsp   sp   inp 100 noisy=0
+rsn   sn   inn 100 noisy=0
+
+xdut  vdd vddd 0 inp inn outp outn iref tin busp busn tclk trst_n tmode tsel1 tsel0 hogback
+xload vdd 0 outp outn lp ln hb_quad
+rclk  tclk  0 1k
+rmode tmode 0 1k
+rsel1 tsel1 0 1k
+rsel0 tsel0 0 1k
+rtin  tin cm 1k
+cbp   busp 0 100p
+cbn   busn 0 100p
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 5n 30u 0 20n
+let vcm = (v(outp) + v(outn)) / 2
+let vod = v(lp) - v(ln)
+wrdata powerup_vdd_first.dat v(vdd) vcm vod
+alterparam t_vdd=2u
+alterparam t_vddd=0.1u
+reset
+tran 5n 30u 0 20n
+let vcm = (v(outp) + v(outn)) / 2
+let vod = v(lp) - v(ln)
+wrdata powerup_vddd_first.dat v(vdd) vcm vod
+ac lin 1 100k 100k
+let normal_gain_db = db(v(lp) - v(ln))
+echo "normal_gain_db = $&normal_gain_db"
+.endc
+
+.end

@@ -1,0 +1,85 @@
+# ----------------------------------------------------------------------------
+# post.py : figures of the transient testbenches
+# ----------------------------------------------------------------------------
+"""Run after a deck: python3 -m hogback.post BENCH, reading the deck's files in $SIGNOFF_DIR."""
+
+import math
+import os
+import sys
+
+from hogback import measure
+
+FSIG = 5e6
+F1, F2 = 4.9e6, 5.1e6
+POWERUP_BAND = 0.010
+POWERUP_INPUT = 0.010
+
+
+def function(folder):
+    time, (vin, vout) = measure.read_wrdata(os.path.join(folder, "function.dat"), 2)
+    time, vin, vout = _last_periods(time, vin, vout, FSIG, 10)
+    print(f"gain_db = {measure.gain_db(time, vin, vout, FSIG):.4f}")
+    print(f"vout_pp = {2 * measure.tone(time, vout, FSIG):.4f}")
+
+
+def im3(folder):
+    time, (vout,) = measure.read_wrdata(os.path.join(folder, "im3.dat"), 1)
+    start = _window_start(time, 10e-6)
+    time, vout = measure.window(time, vout, start, time[-1])
+    print(f"im3_dbc = {measure.im3_dbc(time, vout, F1, F2):.3f}")
+    print(f"tone_v = {measure.tone(time, vout, F1):.4f}")
+
+
+def powerup(folder):
+    """Worse settling of the two supply orders, and the settled output against the gain."""
+    gain = measure.log_figure(os.path.join(folder, "run.log"), "normal_gain_db")
+    expected = POWERUP_INPUT * 10 ** (gain / 20)
+    settle, error = [], []
+    for order in ("vdd_first", "vddd_first"):
+        time, (vdd, vcm, vod) = measure.read_wrdata(os.path.join(folder, f"powerup_{order}.dat"), 3)
+        start = measure.crossing(time, vdd, 0.9 * vdd[-1])
+        settle.append(max(measure.settle_time(time, vcm, vcm[-1], POWERUP_BAND, start),
+                          measure.settle_time(time, vod, vod[-1], POWERUP_BAND, start)))
+        error.append(abs(20 * math.log10(max(abs(vod[-1]), 1e-9) / expected)))
+        print(f"settle_{order}_us = {settle[-1] * 1e6:.3f}")
+    print(f"settle_us = {max(settle) * 1e6:.3f}")
+    print(f"output_error_db = {max(error):.3f}")
+
+
+def _last_periods(time, first, second, frequency, periods):
+    keep = time >= _window_start(time, periods / frequency)
+    return time[keep], first[keep], second[keep]
+
+
+def _window_start(time, span):
+    """Start of the last `span` seconds of the run, half a step in."""
+    # Leave out the sample at the start, because it repeats the phase of the last sample
+    # and leaks into every DFT bin (about 2 dB on im3_dbc near -50 dBc).
+    step = time[-1] - time[-2]
+    start = time[-1] - span
+    if start < time[0] - 0.5 * step:
+        raise measure.MeasureError(f"the run covers {time[-1] - time[0]:g} s, shorter than the {span:g} s window")
+    return start + 0.5 * step
+
+
+BENCHES = {"function": function, "im3": im3, "powerup": powerup}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m hogback.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder)
+    except measure.MeasureError as error:
+        print(f"{argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

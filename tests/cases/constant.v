@@ -1,0 +1,11 @@
+module small(a, y);
+  input a;
+  wire a;
+  output y;
+  wire y;
+  sg13g2_nand2_1 _0_ (
+    .A(a),
+    .B(1'h1),
+    .Y(y)
+  );
+endmodule

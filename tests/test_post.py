@@ -1,0 +1,218 @@
+# -----------------------------------------------------------------------------
+# test_post.py   Tests of the transient testbench figures
+# -----------------------------------------------------------------------------
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+FSIG   = 5e6
+F1, F2 = 4.9e6, 5.1e6
+VIN_PK = 0.0268
+GAIN   = 15.0
+
+NORMAL_GAIN_DB = 23.84
+EXPECTED_V     = 0.010 * 10 ** (NORMAL_GAIN_DB / 20)
+
+
+def sine(time, amplitude, frequency, phase=0.0):
+    return amplitude * np.sin(2 * math.pi * frequency * time + phase)
+
+
+def write_wrdata(path, time, *vectors):
+    columns = []
+    for values in vectors:
+        columns += [time, values]
+    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
+
+
+def post(bench, folder):
+    environment = dict(os.environ, PYTHONPATH=str(ROOT))
+    environment.pop("SIGNOFF_DIR", None)
+    if folder is not None:
+        environment["SIGNOFF_DIR"] = str(folder)
+    return subprocess.run([sys.executable, "-m", "hogback.post", bench], cwd=folder or ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def figures(result):
+    assert result.returncode == 0, result.stderr
+    values = {}
+    for line in result.stdout.splitlines():
+        name, equals, number = line.split()
+        assert equals == "="
+        values[name] = float(number)
+    return values
+
+
+# -----------------------------------------------------------------------------
+# Function
+# -----------------------------------------------------------------------------
+
+def write_function(folder, stop=4e-6, gain=GAIN):
+    # 1 ns grid as after linearize, with a start-up tail that has died by 2 us
+    time = np.arange(round(stop / 1e-9) + 1) * 1e-9
+    vin = sine(time, VIN_PK, FSIG, 0.3)
+    vout = 0.015 + sine(time, VIN_PK * gain, FSIG, 1.9) + 0.3 * np.exp(-time / 100e-9)
+    write_wrdata(folder / "function.dat", time, vin, vout)
+
+
+@pytest.mark.parametrize("gain", [GAIN, GAIN / 2])
+def test_function_gain_of_known_ratio(tmp_path, gain):
+    write_function(tmp_path, gain=gain)
+    values = figures(post("function", tmp_path))
+    assert values["gain_db"] == pytest.approx(20 * math.log10(gain), abs=2e-4)
+    assert values["vout_pp"] == pytest.approx(2 * VIN_PK * gain, abs=2e-4)
+
+
+def test_function_short_run_fails(tmp_path):
+    write_function(tmp_path, stop=1.5e-6)
+    result = post("function", tmp_path)
+    assert result.returncode == 1
+    assert "shorter than the 2e-06 s window" in result.stderr
+    assert "gain_db" not in result.stdout
+
+
+def test_function_garbled_file_fails(tmp_path):
+    time = np.arange(4001) * 1e-9
+    write_wrdata(tmp_path / "function.dat", time, sine(time, VIN_PK, FSIG))
+    result = post("function", tmp_path)
+    assert result.returncode == 1
+    assert "function.dat: expected 2 time/value pairs, found 2 columns" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Intermodulation
+# -----------------------------------------------------------------------------
+
+def write_im3(folder, first, second, lower, upper, stop=12e-6):
+    # 2 ns grid, with a start-up tail that has died by 2 us
+    time = np.arange(round(stop / 2e-9) + 1) * 2e-9
+    vout = (0.004 + sine(time, first, F1, 0.8) + sine(time, second, F2, 2.6)
+            + sine(time, lower, 2 * F1 - F2, 0.4) + sine(time, upper, 2 * F2 - F1, -1.2)
+            + 0.2 * np.exp(-time / 200e-9))
+    write_wrdata(folder / "im3.dat", time, vout)
+
+
+@pytest.mark.parametrize("first, second", [(0.2, 0.15), (0.15, 0.2)])
+@pytest.mark.parametrize("lower, upper", [(1.2e-3, 0.3e-3), (0.3e-3, 1.2e-3)])
+def test_im3_of_known_two_tone(tmp_path, first, second, lower, upper):
+    write_im3(tmp_path, first, second, lower, upper)
+    values = figures(post("im3", tmp_path))
+    assert values["im3_dbc"] == pytest.approx(20 * math.log10(1.2e-3 / 0.15), abs=2e-3)
+    assert values["tone_v"] == pytest.approx(first, abs=2e-4)
+
+
+def test_im3_short_run_fails(tmp_path):
+    write_im3(tmp_path, 0.2, 0.2, 1e-3, 1e-3, stop=8e-6)
+    result = post("im3", tmp_path)
+    assert result.returncode == 1
+    assert "shorter than the 1e-05 s window" in result.stderr
+
+
+# -----------------------------------------------------------------------------
+# Power-up
+# -----------------------------------------------------------------------------
+
+def write_powerup(folder, order, vdd_delay, vcm_in, vod_in, error_db):
+    """30 us on a 20 ns grid: vdd ramps over 1 us after vdd_delay, outputs step into band."""
+    # Steps half a sample early, so rounding of the grid cannot move them
+    time = np.arange(1501) * 20e-9
+    vcm_in, vod_in = vcm_in - 10e-9, vod_in - 10e-9
+    vdd = 3.3 * np.clip((time - vdd_delay) / 1e-6, 0.0, 1.0)
+    vcm = np.where(time < vcm_in, 0.4, 1.65 + 0.006 * np.cos(2 * math.pi * 1e6 * time))
+    vod_final = EXPECTED_V * 10 ** (error_db / 20)
+    vod = np.where(time < vod_in, -0.3, vod_final + 0.006 * np.sin(2 * math.pi * 0.7e6 * time))
+    vod[-1] = vod_final
+    vcm[-1] = 1.65
+    write_wrdata(folder / f"powerup_{order}.dat", time, vdd, vcm, vod)
+
+
+def write_log(folder, value=f"{NORMAL_GAIN_DB:e}"):
+    (folder / "run.log").write_text("Circuit: powerup bench\n\nNo. of Data Rows : 1\n"
+                                    f"normal_gain_db = {value}\n")
+
+
+# vdd reaches 90 % at 1.0 us (vdd first) or 2.9 us (vddd first); the worse
+# settling comes from vod in one order and from vcm in the other
+CASE_A = dict(vdd_delay=0.1e-6, vcm_in=4.0e-6, vod_in=6.5e-6, error_db=0.3)
+CASE_B = dict(vdd_delay=2.0e-6, vcm_in=9.9e-6, vod_in=5.0e-6, error_db=-0.8)
+
+
+@pytest.mark.parametrize("first, second, settle_first, settle_second", [
+    (CASE_A, CASE_B, 5.5, 7.0),
+    (CASE_B, CASE_A, 7.0, 5.5),
+])
+def test_powerup_takes_worse_order(tmp_path, first, second, settle_first, settle_second):
+    write_powerup(tmp_path, "vdd_first", **first)
+    write_powerup(tmp_path, "vddd_first", **second)
+    write_log(tmp_path)
+    values = figures(post("powerup", tmp_path))
+    assert values["settle_vdd_first_us"] == pytest.approx(settle_first, abs=1e-3)
+    assert values["settle_vddd_first_us"] == pytest.approx(settle_second, abs=1e-3)
+    assert values["settle_us"] == pytest.approx(7.0, abs=1e-3)
+    assert values["output_error_db"] == pytest.approx(0.8, abs=1e-3)
+
+
+def test_powerup_error_follows_log_gain(tmp_path):
+    # the same outputs against a gain 6 dB higher
+    write_powerup(tmp_path, "vdd_first", **CASE_A)
+    write_powerup(tmp_path, "vddd_first", **CASE_B)
+    write_log(tmp_path, f"{NORMAL_GAIN_DB + 6:e}")
+    values = figures(post("powerup", tmp_path))
+    assert values["output_error_db"] == pytest.approx(6.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("value", ["", "high"])
+def test_powerup_without_gain_in_log_fails(tmp_path, value):
+    write_powerup(tmp_path, "vdd_first", **CASE_A)
+    write_powerup(tmp_path, "vddd_first", **CASE_B)
+    write_log(tmp_path, value)
+    result = post("powerup", tmp_path)
+    assert result.returncode == 1
+    assert "run.log" in result.stderr and "normal_gain_db" in result.stderr
+
+
+@pytest.mark.parametrize("missing", ["run.log", "powerup_vdd_first.dat", "powerup_vddd_first.dat"])
+def test_powerup_missing_file_fails(tmp_path, missing):
+    write_powerup(tmp_path, "vdd_first", **CASE_A)
+    write_powerup(tmp_path, "vddd_first", **CASE_B)
+    write_log(tmp_path)
+    (tmp_path / missing).unlink()
+    result = post("powerup", tmp_path)
+    assert result.returncode == 1
+    assert f"powerup: {tmp_path / missing}: no such file" in result.stderr
+    assert "settle_us =" not in result.stdout
+
+
+# -----------------------------------------------------------------------------
+# Command line
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("bench, name", [("function", "function.dat"), ("im3", "im3.dat")])
+def test_missing_file_fails(tmp_path, bench, name):
+    result = post(bench, tmp_path)
+    assert result.returncode == 1
+    assert f"{bench}: {tmp_path / name}: no such file" in result.stderr
+    assert result.stdout == ""
+
+
+def test_signoff_dir_unset_fails(tmp_path):
+    write_function(tmp_path)
+    result = post("function", None)
+    assert result.returncode == 2
+    assert "SIGNOFF_DIR is not set" in result.stderr
+    assert result.stdout == ""
+
+
+def test_unknown_bench_fails(tmp_path):
+    result = post("noise", tmp_path)
+    assert result.returncode == 2
+    assert "usage: python3 -m hogback.post {function|im3|powerup}" in result.stderr

@@ -1,0 +1,126 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {hb_bias: reference mirrors and constant-gm core} -400 -300 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 -140 0 0 {name=p3 lab=iref}
+C {iopin.sym} -400 -110 0 0 {name=p4 lab=ib1}
+C {iopin.sym} -400 -80 0 0 {name=p5 lab=ib2}
+C {iopin.sym} -400 -50 0 0 {name=p6 lab=ib3}
+C {iopin.sym} -400 -20 0 0 {name=p7 lab=ibcm}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
+C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {iref diode, pin near 1.1 V at 50 uA} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=M2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -30 0 0 {name=l5 sig_type=std_logic lab=pg2}
+C {lab_pin.sym} 340 0 0 1 {name=l6 sig_type=std_logic lab=iref}
+C {lab_pin.sym} 380 30 0 0 {name=l7 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {50 uA into the PMOS reference branch} 420 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 0 0 0 {name=M3 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 0 0 1 {name=l10 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 740 30 0 0 {name=l11 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 740 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
+T {PMOS reference diode} 780 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 0 0 0 {name=M4 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 -30 0 0 {name=l13 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 1060 0 0 1 {name=l14 sig_type=std_logic lab=pg2}
+C {lab_pin.sym} 1100 30 0 0 {name=l15 sig_type=std_logic lab=pg2}
+C {lab_pin.sym} 1100 0 0 0 {name=l16 sig_type=std_logic lab=pg1}
+T {PMOS cascode diode, own well so body effect does not starve M2} 1140 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 220 0 1 {name=l18 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=y2}
+C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vdd}
+T {ib2 source} 60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 220 0 0 {name=M6 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 190 0 0 {name=l21 sig_type=std_logic lab=y2}
+C {lab_pin.sym} 340 220 0 1 {name=l22 sig_type=std_logic lab=pg2}
+C {lab_pin.sym} 380 250 0 0 {name=l23 sig_type=std_logic lab=ib2}
+C {lab_pin.sym} 380 220 0 0 {name=l24 sig_type=std_logic lab=y2}
+T {ib2 cascode, own well like M4} 420 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 220 0 0 {name=M7 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 190 0 0 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 220 0 1 {name=l26 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 740 250 0 0 {name=l27 sig_type=std_logic lab=y3}
+C {lab_pin.sym} 740 220 0 0 {name=l28 sig_type=std_logic lab=vdd}
+T {ib3 source} 780 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 220 0 0 {name=M8 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 190 0 0 {name=l29 sig_type=std_logic lab=y3}
+C {lab_pin.sym} 1060 220 0 1 {name=l30 sig_type=std_logic lab=pg2}
+C {lab_pin.sym} 1100 250 0 0 {name=l31 sig_type=std_logic lab=ib3}
+C {lab_pin.sym} 1100 220 0 0 {name=l32 sig_type=std_logic lab=y3}
+T {ib3 cascode, own well like M4} 1140 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=M9 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 410 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 440 0 1 {name=l34 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 20 470 0 0 {name=l35 sig_type=std_logic lab=y4}
+C {lab_pin.sym} 20 440 0 0 {name=l36 sig_type=std_logic lab=vdd}
+T {ibcm source} 60 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 440 0 0 {name=M10 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 410 0 0 {name=l37 sig_type=std_logic lab=y4}
+C {lab_pin.sym} 340 440 0 1 {name=l38 sig_type=std_logic lab=pg2}
+C {lab_pin.sym} 380 470 0 0 {name=l39 sig_type=std_logic lab=ibcm}
+C {lab_pin.sym} 380 440 0 0 {name=l40 sig_type=std_logic lab=y4}
+T {ibcm cascode, own well like M4} 420 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=M11 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 410 0 0 {name=l41 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 700 440 0 1 {name=l42 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 740 470 0 0 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 440 0 0 {name=l44 sig_type=std_logic lab=vss}
+T {core diode, same current density as the stage 1 pair} 780 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 440 0 0 {name=M12 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 410 0 0 {name=l45 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1060 440 0 1 {name=l46 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1100 470 0 0 {name=l47 sig_type=std_logic lab=r}
+C {lab_pin.sym} 1100 440 0 0 {name=l48 sig_type=std_logic lab=vss}
+T {core device, 4 x M11} 1140 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R1 w=2u l=15.16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 630 0 0 {name=l49 sig_type=std_logic lab=r}
+C {lab_pin.sym} 0 690 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {Rb 2 kohm sets gm of M11 near 1/Rb scale, 50 uA} 60 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=M13 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 630 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 660 0 1 {name=l52 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 380 690 0 0 {name=l53 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 380 660 0 0 {name=l54 sig_type=std_logic lab=vdd}
+T {core PMOS mirror, long for supply rejection} 420 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=M14 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 630 0 0 {name=l55 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 660 0 1 {name=l56 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 740 690 0 0 {name=l57 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 740 660 0 0 {name=l58 sig_type=std_logic lab=vdd}
+T {core PMOS mirror} 780 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 660 0 0 {name=M15 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 630 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 660 0 1 {name=l60 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 1100 690 0 0 {name=l61 sig_type=std_logic lab=ib1}
+C {lab_pin.sym} 1100 660 0 0 {name=l62 sig_type=std_logic lab=vdd}
+T {ib1 output, 50 uA} 1140 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=M16 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 850 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 880 0 1 {name=l64 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 20 910 0 0 {name=l65 sig_type=std_logic lab=st}
+C {lab_pin.sym} 20 880 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {start-up pull-up from the reference, a few uA} 60 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 880 0 0 {name=M17 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 850 0 0 {name=l67 sig_type=std_logic lab=st}
+C {lab_pin.sym} 340 880 0 1 {name=l68 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 380 910 0 0 {name=l69 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 880 0 0 {name=l70 sig_type=std_logic lab=vss}
+T {releases start-up once the core runs} 420 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 880 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 850 0 0 {name=l71 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 700 880 0 1 {name=l72 sig_type=std_logic lab=st}
+C {lab_pin.sym} 740 910 0 0 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 880 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {start-up kick into the core mirror} 780 830 0 0 0.2 0.2 {}

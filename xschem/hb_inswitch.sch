@@ -1,0 +1,60 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {------------------------------------------------------------
+hb_inswitch.sch : differential input transmission gate
+------------------------------------------------------------} -600 -560 0 0 0.4 0.4 {}
+T {p side} 0 -300 0 0 0.3 0.3 {}
+T {16 x 10u: Ron under 40 ohm at ss, 3.0 V, 85 C} 40 -245 0 0 0.2 0.2 {}
+T {helps above mid-rail; kept small for off capacitance} 440 -245 0 0 0.2 0.2 {}
+T {n side} 0 0 0 0 0.3 0.3 {}
+T {matches M1} 40 55 0 0 0.2 0.2 {}
+T {matches M2} 440 55 0 0 0.2 0.2 {}
+T {wire loads} 0 250 0 0 0.3 0.3 {}
+T {gate line along 32 fingers} 20 305 0 0 0.2 0.2 {}
+T {gate line along 8 fingers} 220 305 0 0 0.2 0.2 {}
+T {route to stage 1 input} 420 305 0 0 0.2 0.2 {}
+T {route to stage 1 input} 620 305 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -360 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -320 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 -280 0 0 {name=p3 lab=ap}
+C {iopin.sym} -600 -240 0 0 {name=p4 lab=an}
+C {iopin.sym} -600 -200 0 0 {name=p5 lab=bp}
+C {iopin.sym} -600 -160 0 0 {name=p6 lab=bn}
+C {ipin.sym} -600 -120 0 0 {name=p7 lab=en}
+C {ipin.sym} -600 -80 0 0 {name=p8 lab=enb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=bp}
+C {lab_pin.sym} 20 -170 0 0 {name=l2 lab=ap}
+C {lab_pin.sym} -20 -200 0 1 {name=l3 lab=en}
+C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -200 0 0 {name=M2 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -230 0 0 {name=l5 lab=ap}
+C {lab_pin.sym} 420 -170 0 0 {name=l6 lab=bp}
+C {lab_pin.sym} 380 -200 0 1 {name=l7 lab=enb}
+C {lab_pin.sym} 420 -200 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M3 l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l9 lab=bn}
+C {lab_pin.sym} 20 130 0 0 {name=l10 lab=an}
+C {lab_pin.sym} -20 100 0 1 {name=l11 lab=en}
+C {lab_pin.sym} 20 100 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 100 0 0 {name=M4 l=0.4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l13 lab=an}
+C {lab_pin.sym} 420 130 0 0 {name=l14 lab=bn}
+C {lab_pin.sym} 380 100 0 1 {name=l15 lab=enb}
+C {lab_pin.sym} 420 100 0 0 {name=l16 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 0 320 0 0 {name=l17 lab=en}
+C {lab_pin.sym} 0 380 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 350 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 200 320 0 0 {name=l19 lab=enb}
+C {lab_pin.sym} 200 380 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 350 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 400 320 0 0 {name=l21 lab=bp}
+C {lab_pin.sym} 400 380 0 0 {name=l22 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 350 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 600 320 0 0 {name=l23 lab=bn}
+C {lab_pin.sym} 600 380 0 0 {name=l24 lab=vss}
