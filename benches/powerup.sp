@@ -5,11 +5,12 @@
 
 .param t_vdd=0.1u t_vddd=15u
 
-* supplies: the DC values serve the operating point, the ramps the transients
+* supplies: the ramps serve the transients, which start from zero (uic),
+* and the DC values the operating point of the closing gain measurement
 vdd   vdd  0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
 vddd  vddd 0 dc {vddd} pwl(0 0 {t_vddd} 0 {t_vddd+1u} {vddd})
 vref  vref 0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
-iref  vref iref 50u
+iref  vref iref dc 50u pwl(0 0 {t_vdd} 0 {t_vdd+1u} 50u)
 
 * 10 mV differential input, so a dead stage cannot pass for a settled output
 ecm   cm   0 vdd 0 0.5
@@ -31,14 +32,14 @@ cbn   busn 0 100p
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-tran 5n 30u 0 20n
+tran 5n 30u 0 20n uic
 let vcm = (v(outp) + v(outn)) / 2
 let vod = v(lp) - v(ln)
 wrdata powerup_vdd_first.dat v(vdd) vcm vod
 alterparam t_vdd=2u
 alterparam t_vddd=0.1u
 reset
-tran 5n 30u 0 20n
+tran 5n 30u 0 20n uic
 let vcm = (v(outp) + v(outn)) / 2
 let vod = v(lp) - v(ln)
 wrdata powerup_vddd_first.dat v(vdd) vcm vod

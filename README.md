@@ -1,0 +1,84 @@
+# Hogback loop amplifier
+
+Hogback is the baseband error amplifier of one channel of a Cartesian-feedback
+transmitter. It is a hard macro in IHP SG13G2 built from sg13_hv devices, for a
+3.0 to 3.6 V supply over -40 to 85 C. Input noise at 1 MHz comes first, at a
+gain of 23.5 dB from a 100 ohm source to a switch-quad mixer load.
+
+Three source-degenerated NMOS differential stages with rppd loads are
+DC-coupled, with no global feedback. Each stage's degeneration sets its
+return difference, and the three are chosen by a geometric program
+(hogback/allocation.py, record in doc/allocation.rst). Stage 1 is biased from
+a constant-gm core, stages 2 and 3 from cascoded copies of a 50 uA reference.
+A common-mode loop with a switch-replica reference steers part of stage 3's
+tail. In test mode a production tester drives the input through an rppd
+attenuator and reads each stage's output at DC on a differential test bus.
+
+```
+ inp/inn -> [hb_inswitch] -> [hb_stage1] -> [hb_stage2] -> [hb_stage3] -> outp/outn
+                 |                |             |             |    ^
+ tin -> [hb_atten] -> [hb_inswitch]             |             |    | vctl
+                 tap0            tap1          tap2          tap3 [hb_cmfb]
+                  '---------------+-------------+-------------+--> busp/busn
+ iref -> [hb_bias] -> ib1 (constant-gm core), ib2, ib3, ibcm
+ tclk trst_n tmode tsel[1:0] -> [hb_testctrl] -> 6 x level shifter -> switch enables
+ vddd -> [hb_supplyok] -> vddd_ok -> every level shifter; trst_n -> [hb_pulldown]
+```
+
+## Results
+
+Each figure below comes from the named testbench, simulated on the schematics
+at tt_3v3_27c (3.3 V, 27 C) with `signoff sim signoff/hogback.toml BENCH
+--corner tt_3v3_27c`. The corner rows and mismatch runs are listed in
+signoff/pending, with the figures they still miss.
+
+| Figure | Limit | Result | Testbench |
+|---|---|---|---|
+| Gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.47 dB | ac |
+| Gain in transient, 0.8 V p-p at the load | 22.5 to 24.5 dB | 23.38 dB | function |
+| -3 dB bandwidth | at least 30 MHz | 67.0 MHz | ac |
+| Input noise at 1 MHz | at most 8 nV/rtHz | 5.02 nV/rtHz | noise |
+| IM3, 4.9 and 5.1 MHz, 0.8 V p-p | at most -45 dBc | -54.2 dBc | im3 |
+| Common-mode loop phase margin | at least 55 deg | 72.6 deg at 13.1 MHz | cmloop |
+| Supply current (reference excluded) | at most 5 mA | 3.63 mA | supply |
+| Offset sigma, 30 seeds (stretch) | at most 1.5 mV | 4.85 mV | offset |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic (Icarus, RTL) |
+
+## Use
+
+    make            # netlists, then the whole amplifier at tt_3v3_27c
+    make check      # everything from source, tests, and signoff run
+
+`make` prints gain, bandwidth, noise and supply current at the typical corner
+(`CORNER=ss_3v0_85c make` for another locked corner). `make check` netlists
+every cell, synthesises the test logic, runs the Python tests and the logic
+bench, then runs `signoff run signoff/hogback.toml` whole, prints
+signoff/pending, and fails on SIGNOFF FAIL.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| ngspice 45 with the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | every simulation |
+| xschem | leaf-cell schematics and their netlists |
+| Yosys, Icarus Verilog | synthesis and bench of the test logic |
+| Python 3 with numpy, scipy and pytest | allocation, characterisation, test procedure, measurements |
+| signoff | the project's sign-off command |
+
+signoff judges every row of signoff/hogback.limits.toml at the five locked
+corners. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that failed is on the pending list, which
+is printed at the end of `make check`.
+
+## Layout of the sources
+
+| Folder | Content |
+|---|---|
+| xschem/ | leaf cells, one schematic each |
+| spice/ | hogback.spice, the hand-written top level |
+| rtl/, tb/, syn/ | test logic, its bench and its synthesis script |
+| benches/ | ngspice testbenches, block benches and bench scripts |
+| hogback/ | allocation program, characterisation, test procedure, measurements |
+| scripts/ | mapped Verilog to SPICE |
+| doc/ | allocation record, design review, design failures |
+| signoff/ | sign-off configuration, locked limits, pending list |
