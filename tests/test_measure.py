@@ -6,6 +6,8 @@ import math
 from pathlib import Path
 
 import numpy as np
+
+from waveforms import sine, write_wrdata
 import pytest
 
 from hogback import measure
@@ -19,17 +21,6 @@ F1, F2 = 4.9e6, 5.1e6
 
 def grid(count, step):
     return np.arange(count) * step
-
-
-def sine(time, amplitude, frequency, phase=0.0):
-    return amplitude * np.sin(2 * math.pi * frequency * time + phase)
-
-
-def write_wrdata(path, time, *vectors):
-    columns = []
-    for values in vectors:
-        columns += [time, values]
-    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
 
 
 # -----------------------------------------------------------------------------

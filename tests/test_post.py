@@ -9,6 +9,8 @@ import sys
 from pathlib import Path
 
 import numpy as np
+
+from waveforms import sine, write_wrdata
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,17 +22,6 @@ GAIN   = 15.0
 
 NORMAL_GAIN_DB = 23.84
 EXPECTED_V     = 0.010 * 10 ** (NORMAL_GAIN_DB / 20)
-
-
-def sine(time, amplitude, frequency, phase=0.0):
-    return amplitude * np.sin(2 * math.pi * frequency * time + phase)
-
-
-def write_wrdata(path, time, *vectors):
-    columns = []
-    for values in vectors:
-        columns += [time, values]
-    np.savetxt(path, np.column_stack(columns), fmt="% .8e")
 
 
 def post(bench, folder):
