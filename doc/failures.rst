@@ -45,3 +45,13 @@ but falls to 21.6 dB at ss_3v0_85c and rises to 24.5 dB at sf_3v6_m40c
 program reports a spread bound of 0.10 infeasible, because the product of
 the return differences is fixed by the gain and the stage spreads (0.084,
 0.098 and 0.126) are too large. This is open and listed in signoff/pending.
+
+5 Transient runs that stop
+==========================
+
+The testmode transient stops with 'timestep too small' at a break cycle of
+the test logic (39.7 us at tt_3v3_27c), and the powerup transients stop when
+vddd arrives at sf_3v6_m40c and ss_3v0_m40c. Gear integration with relaxed
+gmin, abstol and chgtol carried a 21 us copy of the testmode run past the
+first stop, but not the whole run. The cause is not found yet, so test_gain,
+startup and startup_output stay in signoff/pending.

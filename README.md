@@ -43,6 +43,15 @@ signoff/pending, with the figures they still miss.
 | Supply current (reference excluded) | at most 5 mA | 3.63 mA | supply |
 | Offset sigma, 30 seeds (stretch) | at most 1.5 mV | 4.85 mV | offset |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic (Icarus, RTL) |
+| Power-up settling, both supply orders | at most 10 us | 0.1 us | powerup |
+
+A partial `signoff run` over the five corners (schematic) gave gains from
+22.60 dB (ss_3v0_85c) to 24.28 dB (sf_3v6_m40c), bandwidth of at least
+58.9 MHz, noise of at most 5.97 nV/rtHz, IM3 of at most -53.5 dBc and
+common-mode phase margin of at least 65.9 degrees at the corners it reached.
+The gain over mismatch falls to 22.25 dB at ss_3v0_85c. The testmode
+transient stops with 'timestep too small' before its last reading, and so do
+two of the powerup corners, so test_gain and startup are not measured yet.
 
 ## Use
 
