@@ -55,3 +55,7 @@ vddd arrives at sf_3v6_m40c and ss_3v0_m40c. Gear integration with relaxed
 gmin, abstol and chgtol carried a 21 us copy of the testmode run past the
 first stop, but not the whole run. The cause is not found yet, so test_gain,
 startup and startup_output stay in signoff/pending.
+
+The im3 transient at ss_3v0_m40c also ran for over 40 minutes without
+finishing, so the row im3 is pending there although it is met at the other
+four corners (-53.5 to -55.1 dBc).
