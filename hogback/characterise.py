@@ -36,7 +36,7 @@ GAMMA            = 1.0       # channel noise factor of the model
 
 TARGET_GAIN_DB   = 23.5
 NOISE_MAX_NV     = 6.5       # 8 nV/rtHz at 1.2 x slow hot, less the input switches
-SPREAD_MAX       = 0.115     # half of the +/-1 dB window, no margin for centring
+SPREAD_MAX       = 0.036     # +/-0.31 dB, the rest of the +/-1 dB window for mismatch
 IM3_MAX_DBC      = -50.0
 TONE_OUTPUT_V    = 0.2       # each of two tones at the output
 
@@ -113,7 +113,7 @@ class StageBench:
 STAGES = (
     StageBench("stage1", "xs1", "hb_stage1", ("ap", "an"),   ("s1n", "s1p"),   "ib1",
                tail="tail", load_top="cm1"),
-    StageBench("stage2", "xs2", "hb_stage2", ("s1p", "s1n"), ("s2p", "s2n"),   "ib2",
+    StageBench("stage2", "xs2", "hb_stage2", ("s1p", "s1n"), ("s2p", "s2n"),   "ib2 ibf",
                tail="tail", load_top="cm2"),
     StageBench("stage3", "xs3", "hb_stage3", ("s2p", "s2n"), ("outp", "outn"), "ib3 vctl",
                bridge="XR3"),
@@ -196,7 +196,7 @@ def instance_line(name, nets, cell):
 
 def assembly(first):
     """Bias, the stages from `first` on, output common-mode loop and switch quad."""
-    lines = [instance_line("xbias", ("vdd", "0", "iref", "ib1", "ib2", "ib3", "ibcm"), "hb_bias")]
+    lines = [instance_line("xbias", ("vdd", "0", "iref", "ib1", "ib2", "ib3", "ibcm", "ibf"), "hb_bias")]
     lines += [stage.line for stage in STAGES[first:]]
     lines += [instance_line("xcmfb", ("vdd", "0", "outp", "outn", "vctl", "ibcm"), "hb_cmfb"),
               instance_line("xload", ("vdd", "0", "outp", "outn", "lp", "ln"), "hb_quad")]

@@ -9,13 +9,13 @@
 + tclk trst_n tmode tsel1 tsel0
 
 * bias
-xbias   vdd vss iref ib1 ib2 ib3 ibcm                       hb_bias
+xbias   vdd vss iref ib1 ib2 ib3 ibcm ibf                   hb_bias
 
 * signal path
 * Stage 1 outputs cross over so that outp is in phase with inp after three
 * inverting stages.
 xs1     vdd vss ap an s1n s1p ib1                           hb_stage1
-xs2     vdd vss s1p s1n s2p s2n ib2                         hb_stage2
+xs2     vdd vss s1p s1n s2p s2n ib2 ibf                     hb_stage2
 xs3     vdd vss s2p s2n outp outn ib3 vctl                  hb_stage3
 xcmfb   vdd vss outp outn vctl ibcm                         hb_cmfb
 

@@ -12,6 +12,7 @@ C {iopin.sym} -400 -110 0 0 {name=p4 lab=ib1}
 C {iopin.sym} -400 -80 0 0 {name=p5 lab=ib2}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=ib3}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=ibcm}
+C {iopin.sym} -400 10 0 0 {name=p8 lab=ibf}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=iref}
@@ -36,18 +37,12 @@ C {lab_pin.sym} 1060 0 0 1 {name=l14 sig_type=std_logic lab=pg2}
 C {lab_pin.sym} 1100 30 0 0 {name=l15 sig_type=std_logic lab=pg2}
 C {lab_pin.sym} 1100 0 0 0 {name=l16 sig_type=std_logic lab=pg1}
 T {PMOS cascode diode, own well so body effect does not starve M2} 1140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M5 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l17 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 220 0 1 {name=l18 sig_type=std_logic lab=pg1}
-C {lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=y2}
+C {lab_pin.sym} -20 220 0 1 {name=l18 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 20 250 0 0 {name=l19 sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 20 220 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {ib2 source} 60 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 220 0 0 {name=M6 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 190 0 0 {name=l21 sig_type=std_logic lab=y2}
-C {lab_pin.sym} 340 220 0 1 {name=l22 sig_type=std_logic lab=pg2}
-C {lab_pin.sym} 380 250 0 0 {name=l23 sig_type=std_logic lab=ib2}
-C {lab_pin.sym} 380 220 0 0 {name=l24 sig_type=std_logic lab=y2}
-T {ib2 cascode, own well like M4} 420 170 0 0 0.2 0.2 {}
+T {ib2 output, a quarter of the core branch} 60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 720 220 0 0 {name=M7 l=1u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 190 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 220 0 1 {name=l26 sig_type=std_logic lab=pg1}
@@ -72,32 +67,32 @@ C {lab_pin.sym} 340 440 0 1 {name=l38 sig_type=std_logic lab=pg2}
 C {lab_pin.sym} 380 470 0 0 {name=l39 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 380 440 0 0 {name=l40 sig_type=std_logic lab=y4}
 T {ibcm cascode, own well like M4} 420 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=M11 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 440 0 0 {name=M11 l=0.9u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 0 {name=l41 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 700 440 0 1 {name=l42 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 740 470 0 0 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 440 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {core diode, same current density as the stage 1 pair} 780 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 440 0 0 {name=M12 l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 410 0 0 {name=l45 sig_type=std_logic lab=pc}
+T {core diode at 4 x ib1, area for the gain mismatch} 780 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 440 0 0 {name=M12 l=0.9u w=640u ng=64 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 410 0 0 {name=l45 sig_type=std_logic lab=d12}
 C {lab_pin.sym} 1060 440 0 1 {name=l46 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1100 470 0 0 {name=l47 sig_type=std_logic lab=r}
 C {lab_pin.sym} 1100 440 0 0 {name=l48 sig_type=std_logic lab=vss}
 T {core device, 4 x M11} 1140 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R1 w=2u l=15.16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R1 w=8u l=11.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 630 0 0 {name=l49 sig_type=std_logic lab=r}
 C {lab_pin.sym} 0 690 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {Rb 2 kohm sets gm of M11 near 1/Rb scale, 50 uA} 60 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=M13 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {Rb 390 ohm sets gm of M11 near 1/Rb, 190 uA at tt} 60 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=M13 l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 630 0 0 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 660 0 1 {name=l52 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 380 690 0 0 {name=l53 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 380 660 0 0 {name=l54 sig_type=std_logic lab=vdd}
-T {core PMOS mirror, long for supply rejection} 420 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=M14 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {core PMOS mirror at 4 x ib1, long for supply rejection} 420 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=M14 l=2u w=64u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 660 0 1 {name=l56 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 740 690 0 0 {name=l57 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 740 690 0 0 {name=l57 sig_type=std_logic lab=nc2}
 C {lab_pin.sym} 740 660 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {core PMOS mirror} 780 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 660 0 0 {name=M15 l=2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -105,7 +100,7 @@ C {lab_pin.sym} 1100 630 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 660 0 1 {name=l60 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1100 690 0 0 {name=l61 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} 1100 660 0 0 {name=l62 sig_type=std_logic lab=vdd}
-T {ib1 output, 50 uA} 1140 610 0 0 0.2 0.2 {}
+T {ib1 output, a quarter of the core branch} 1140 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=M16 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 880 0 1 {name=l64 sig_type=std_logic lab=pg1}
@@ -124,3 +119,27 @@ C {lab_pin.sym} 700 880 0 1 {name=l72 sig_type=std_logic lab=st}
 C {lab_pin.sym} 740 910 0 0 {name=l73 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 880 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {start-up kick into the core mirror} 780 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 880 0 0 {name=M19 l=0.9u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 850 0 0 {name=l75 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 1060 880 0 1 {name=l76 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 1100 910 0 0 {name=l77 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1100 880 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {cascode diode, biases M20} 1140 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1100 0 0 {name=M20 l=0.9u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l79 sig_type=std_logic lab=pc}
+C {lab_pin.sym} -20 1100 0 1 {name=l80 sig_type=std_logic lab=nc2}
+C {lab_pin.sym} 20 1130 0 0 {name=l81 sig_type=std_logic lab=d12}
+C {lab_pin.sym} 20 1100 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {cascode, holds M12 at the Vds of M11 against DIBL} 60 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1320 0 1 {name=l84 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 20 1350 0 0 {name=l85 sig_type=std_logic lab=y5}
+C {lab_pin.sym} 20 1320 0 0 {name=l86 sig_type=std_logic lab=vdd}
+T {ibf source, half of the reference} 60 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1320 0 0 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1290 0 0 {name=l87 sig_type=std_logic lab=y5}
+C {lab_pin.sym} 340 1320 0 1 {name=l88 sig_type=std_logic lab=pg2}
+C {lab_pin.sym} 380 1350 0 0 {name=l89 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 380 1320 0 0 {name=l90 sig_type=std_logic lab=y5}
+T {ibf cascode, own well like M4} 420 1270 0 0 0.2 0.2 {}

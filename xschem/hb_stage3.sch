@@ -25,10 +25,10 @@ C {lab_pin.sym} 340 0 0 1 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 30 0 0 {name=l7 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pair: matched to M1} 420 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R3 w=1u l=4.295u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R3 w=2u l=12.25u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=sn}
-T {Rdeg3 1.18 kohm between sources (F3 6.72 from the allocation run), no DC current} 780 -50 0 0 0.2 0.2 {}
+T {Rdeg3 1.62 kohm between sources (F3 8.92 from the allocation run), no DC current} 780 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=R1 w=2u l=12.845u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 30 0 0 {name=l12 sig_type=std_logic lab=outp}
@@ -37,31 +37,31 @@ C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R2 w=2u l=12.845u model=rppd body=vss spi
 C {lab_pin.sym} 0 190 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 250 0 0 {name=l14 sig_type=std_logic lab=outn}
 T {RL3 1.7 kohm} 60 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 220 0 0 {name=M3 l=1u w=53u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 220 0 0 {name=M3 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 0 {name=l15 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 340 220 0 1 {name=l16 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 380 250 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 220 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {fixed tail: 13 x ib3, about 70% of the side current} 420 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 220 0 0 {name=M4 l=1u w=53u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {fixed tail: 13 x ib3, about 70% of the side current, wide for Vdsat} 420 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 220 0 0 {name=M4 l=1u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 190 0 0 {name=l19 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 700 220 0 1 {name=l20 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 740 250 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 220 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {fixed tail: matched to M3} 780 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M5 l=1u w=23u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M5 l=1u w=35u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 0 {name=l23 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1060 220 0 1 {name=l24 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1100 250 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 220 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {steered tail: about 30%, set by the cmfb loop} 1140 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M6 l=1u w=23u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M6 l=1u w=35u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l27 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -20 440 0 1 {name=l28 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 20 470 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {steered tail: matched to M5} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 440 0 0 {name=M7 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 440 0 0 {name=M7 l=1u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 410 0 0 {name=l31 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 340 440 0 1 {name=l32 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 380 470 0 0 {name=l33 sig_type=std_logic lab=vss}
