@@ -56,19 +56,3 @@ C {lab_pin.sym} -20 440 0 1 {name=l24 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} 20 470 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {diode for ib1 (50 uA)} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 440 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 360 410 0 0 {name=l27 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 360 470 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {wire to stage 2} 420 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 440 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 720 410 0 0 {name=l29 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 720 470 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {wire to stage 2} 780 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 440 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1080 410 0 0 {name=l31 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1080 470 0 0 {name=l32 sig_type=std_logic lab=vss}
-T {wire from input switch} 1140 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 630 0 0 {name=l33 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 0 690 0 0 {name=l34 sig_type=std_logic lab=vss}
-T {wire from input switch} 60 610 0 0 0.2 0.2 {}
