@@ -7,21 +7,23 @@ export PDK      := ihp-sg13g2
 PYTHON          ?= python3
 CORNER          ?= tt_3v3_27c
 CONFIG          := signoff/hogback.toml
+CONFIGS         := signoff/hb_stage1.toml $(CONFIG)
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.inc) \
             build/netlist/hb_testctrl.spice
 STDLIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlist test logic check clean
+.PHONY: all netlist layout plot test logic check clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
 # Main job: whole amplifier at one corner
 # ----------------------------------------------------------------------------
 
-all: netlist
+all: netlist layout
 	@for bench in function ac noise supply; do \
 	  signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 | grep -v '^row\|^Not a sign-off' || exit 1; \
 	done
@@ -54,6 +56,25 @@ build/netlist/hb_testctrl.spice: build/syn/hb_testctrl.v scripts/verilog_to_spic
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+layout: build/layout/hb_stage1.gds
+
+# Magic drops to its prompt when a script fails and exits with 0 at the end
+# of its input, so stdin is closed and the GDS must be a new one
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
+	  > $*.log 2>&1 < /dev/null
+	test -s $@
+	$(PYTHON) layout/extblock.py $@
+
+plot: build/layout/hb_stage1.gds
+	$(PYTHON) scripts/plot_layout.py $< doc/hb_stage1_layout.png
+
+# ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
 
@@ -63,8 +84,8 @@ test:
 logic:
 	$(PYTHON) benches/logic.py
 
-check: netlist test logic
-	signoff run $(CONFIG); status=$$?; \
+check: netlist layout test logic
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 clean:
