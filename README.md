@@ -28,8 +28,8 @@ attenuator and reads each stage's output at DC on a differential test bus.
 ## Results
 
 Each figure below comes from the named testbench, simulated on the schematics
-at tt_3v3_27c (3.3 V, 27 C) with `signoff sim signoff/hogback.toml BENCH
---corner tt_3v3_27c`. The corner rows and mismatch runs are listed in
+before hb_stage1 was drawn, at tt_3v3_27c (3.3 V, 27 C) with `signoff sim
+signoff/hogback.toml BENCH --corner tt_3v3_27c`. The corner rows and mismatch runs are listed in
 signoff/pending, with the figures they still miss.
 
 | Figure | Limit | Result | Testbench |
@@ -53,16 +53,61 @@ The gain over mismatch falls to 22.25 dB at ss_3v0_85c. The testmode
 transient stops with 'timestep too small' before its last reading, and so do
 two of the powerup corners, so test_gain and startup are not measured yet.
 
+## Input stage layout
+
+hb_stage1 is drawn in Magic by layout/hb_stage1.tcl with the kit's device
+generators (PNG in doc/hb_stage1_layout.png). The input pair M1 and M2 is
+placed in two rows of two-finger units, the second row the first reversed,
+so both devices share one centroid, with a dummy unit at each row end. R3
+and R4, then R1 and R2, are each split into two parallel strips of half
+width and placed A B B A between two dummies. The tail mirror has M4
+between the two halves of M3. A substrate ring and a tap between the pair
+rows tie the substrate to vss. The device sizes are the variables at the
+top of the script, which must be kept equal to the schematic.
+
+The layout's sign-off is signoff/hb_stage1.toml (kind analog, five locked
+corners). Its row is the stage's input-referred noise at 1 MHz, with its
+bias from hb_bias and hb_stage2 as its load. The rest of the chain is
+budgeted at 3.8 nV/rtHz at the slow hot corner, which leaves 7.0 nV/rtHz
+of the specification's 8 nV/rtHz for the input stage. The table below gives
+the extracted figures (capacitance only).
+
+| Figure | Limit | Result |
+|---|---|---|
+| DRC (kit's KLayout deck) | no errors | none |
+| LVS (Magic and netgen) | match | match |
+| Area | | 3163 um2 (43.4 by 78.4 um with the ring) |
+| Stage noise at 1 MHz, tt_3v3_27c | at most 7.0 nV/rtHz | 4.01 nV/rtHz |
+| Stage noise at 1 MHz, ss_3v0_m40c | at most 7.0 nV/rtHz | 3.67 nV/rtHz |
+| Stage noise at 1 MHz, ss_3v0_85c | at most 7.0 nV/rtHz | 4.71 nV/rtHz |
+| Stage noise at 1 MHz, ff_3v6_m40c | at most 7.0 nV/rtHz | 3.30 nV/rtHz |
+| Stage noise at 1 MHz, sf_3v6_m40c | at most 7.0 nV/rtHz | 3.49 nV/rtHz |
+
+The same bench on the schematic gives 4.18 nV/rtHz at tt_3v3_27c. The
+difference comes from the model, which treats one device of ng = 20
+differently from the twenty single-finger devices that are extracted.
+signoff/hogback.toml simulates the extracted stage in every whole-amplifier
+row. With it, the ac testbench gives 23.42 dB and 66.4 MHz, and the noise
+testbench 4.89 nV/rtHz, at tt_3v3_27c.
+
+Magic writes rppd without EXTBlock (111/0), which the kit's decks need to
+see a resistor, so layout/extblock.py adds it to the GDS. The planted layout
+fault tests/faults/mirror_column_short.patch leaves columns of the tail
+mirror unconnected, and LVS catches it.
+
 ## Use
 
     make            # netlists, then the whole amplifier at tt_3v3_27c
+    make layout     # hb_stage1 in build/layout/hb_stage1.gds
+    make plot       # doc/hb_stage1_layout.png from that GDS
     make check      # everything from source, tests, and signoff run
 
 `make` prints gain, bandwidth, noise and supply current at the typical corner
 (`CORNER=ss_3v0_85c make` for another locked corner). `make check` netlists
-every cell, synthesises the test logic, runs the Python tests and the logic
-bench, then runs `signoff run signoff/hogback.toml` whole, prints
-signoff/pending, and fails on SIGNOFF FAIL.
+every cell, draws hb_stage1, synthesises the test logic, runs the Python
+tests and the logic bench, then runs `signoff run` whole on
+signoff/hb_stage1.toml and signoff/hogback.toml, prints signoff/pending, and
+fails on SIGNOFF FAIL.
 
 ## Tools
 
@@ -70,6 +115,8 @@ signoff/pending, and fails on SIGNOFF FAIL.
 |---|---|
 | ngspice 45 with the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | every simulation |
 | xschem | leaf-cell schematics and their netlists |
+| Magic | layout of hb_stage1 with the kit's device generators |
+| KLayout (Python module) | EXTBlock on the GDS, layout plot |
 | Yosys, Icarus Verilog | synthesis and bench of the test logic |
 | Python 3 with numpy, scipy and pytest | allocation, characterisation, test procedure, measurements |
 | signoff | the project's sign-off command |
@@ -85,9 +132,10 @@ is printed at the end of `make check`.
 |---|---|
 | xschem/ | leaf cells, one schematic each |
 | spice/ | hogback.spice, the hand-written top level |
+| layout/ | Magic script of hb_stage1 and its GDS fix-up |
 | rtl/, tb/, syn/ | test logic, its bench and its synthesis script |
 | benches/ | ngspice testbenches, block benches and bench scripts |
 | hogback/ | allocation program, characterisation, test procedure, measurements |
-| scripts/ | mapped Verilog to SPICE |
-| doc/ | allocation record, design review, design failures |
+| scripts/ | mapped Verilog to SPICE, layout plot |
+| doc/ | allocation record, design review, design failures, layout plot |
 | signoff/ | sign-off configuration, locked limits, pending list |
