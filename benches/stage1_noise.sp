@@ -12,12 +12,12 @@ vsp   sp   cm dc 0 ac 1
 rsp   sp   inp 100 noisy=0
 rsn   cm   inn 100 noisy=0
 
-xbias vdd 0 iref ib1 ib2 ib3 ibcm hb_bias
+xbias vdd 0 iref ib1 ib2 ib3 ibcm ibf hb_bias
 xdut  vdd 0 inp inn s1p s1n ib1 hb_stage1
-xload vdd 0 s1p s1n s2p s2n ib2 hb_stage2
+xload vdd 0 s1p s1n s2p s2n ib2 ibf hb_stage2
 
 * mirror inputs of stage 3 and the common-mode amplifier
-xm3   ib3  ib3  0 0 sg13_hv_nmos w=4u l=1u ng=1
+xm3   ib3  ib3  0 0 sg13_hv_nmos w=6u l=1u ng=1
 xmcm  ibcm ibcm 0 0 sg13_hv_nmos w=4u l=1u ng=1
 
 .control

@@ -6,21 +6,21 @@
 # Device sizes (um)
 # ----------------------------------------------------------------------------
 
-set pair_w         200
-set pair_l         0.45
-set pair_fingers   20
+set pair_w         400
+set pair_l         0.9
+set pair_fingers   40
 set rs_w           8
-set rs_l           1.125
+set rs_l           0.71
 set rl_w           2
 set rl_l           9.76
 set r0_w           4
-set r0_l           2.04
-set tail_w         80
-set tail_l         1
-set tail_fingers   8
-set diode_w        4
-set diode_l        1
-set diode_fingers  1
+set r0_l           6.4
+set tail_w         320
+set tail_l         2
+set tail_fingers   32
+set diode_w        16
+set diode_l        2
+set diode_fingers  2
 
 # ----------------------------------------------------------------------------
 # Placement (um)
