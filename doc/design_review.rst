@@ -43,16 +43,18 @@ column says whether the covering run has been made on the present schematics.
      - hb_cmfb takes its reference from a replica of the on switch (gate at
        vdd, body at vss, 20 uA) shifted down by 0.45 V in rppd, which is the
        0.2 V peak swing and 0.25 V of overdrive.
-     - Rows im3 and function at ff_3v6_m40c. The crest overdrive is not yet
-       printed by a block bench.
+     - Rows im3 and function at ff_3v6_m40c, and project row
+       switch_overdrive (headroom bench) at every corner, met on the
+       schematics. The planted fault replica_body fails that row.
    * - R3
      - Headroom checked only cold leaves stage 3 near triode at the output
        trough at ss_3v0_85c.
      - high
      - Shared common-mode resistors above the loads of stages 1 and 2 place
        their levels. The replica-set output level rises when hot.
-     - Rows im3 and function at ss_3v0_85c. The operating-point bench that
-       prints each stage's Vds margin is not yet written.
+     - Rows im3 and function at ss_3v0_85c, and the project rows of the
+       headroom bench (Vds - Vdsat of each stage's pair and tails at the
+       output crest and trough) at every corner, met on the schematics.
    * - R4
      - With vddd absent the level-shifter latches keep whatever the vdd ramp
        leaves, and tap0 with tap3 on closes a loop around the amplifier.

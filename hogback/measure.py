@@ -36,6 +36,30 @@ def read_wrdata(path, columns):
     return time, [data[:, 2 * k + 1] for k in range(columns)]
 
 
+def read_columns(path):
+    """Read a wrdata file written with wr_vecnames and wr_singlescale: {name: values}."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    lines = [line.split() for line in open(path, errors="replace") if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data under the names")
+    names = lines[0]
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: a name appears twice")
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path}: line {number} holds {len(words)} values for {len(names)} names")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path}: line {number} is not numeric") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite values")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
 def log_figure(path, name):
     """The number of the last line `name = number` in a simulator log."""
     if not os.path.isfile(path):

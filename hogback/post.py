@@ -1,10 +1,11 @@
 # ----------------------------------------------------------------------------
-# post.py : figures of the transient testbenches
+# post.py : figures that the testbenches leave in files
 # ----------------------------------------------------------------------------
 """Run after a deck: python3 -m hogback.post BENCH, reading the deck's files in $SIGNOFF_DIR."""
 
 import math
 import os
+import re
 import sys
 
 from hogback import measure
@@ -13,6 +14,11 @@ FSIG = 5e6
 F1, F2 = 4.9e6, 5.1e6
 POWERUP_BAND = 0.010
 POWERUP_INPUT = 0.010
+HOLD_TOLERANCE = 1e-3
+STAGES = ("stage1", "stage2", "stage3")
+ROLES = ("pair", "tail")
+MARGIN_COLUMN = re.compile(r"(stage\d)_(pair|tail)_\w+")
+SWITCH_COLUMN = re.compile(r"switch_\w+")
 
 
 def function(folder):
@@ -46,6 +52,48 @@ def powerup(folder):
     print(f"output_error_db = {max(error):.3f}")
 
 
+def headroom(folder):
+    """Smallest Vds - Vdsat of each stage's pair and tails, and the smallest switch overdrive, over both states."""
+    path = os.path.join(folder, "headroom.dat")
+    columns = measure.read_columns(path)
+    for name in ("held", "swing"):
+        if name not in columns:
+            raise measure.MeasureError(f"{path}: no column {name}")
+
+    held, swing = columns.pop("held"), columns.pop("swing")
+    columns.pop("v-sweep", None)
+    if len(held) != 2:
+        raise measure.MeasureError(f"{path}: {len(held)} states, not a crest and a trough")
+    trough, crest = held.argmin(), held.argmax()
+    if (swing <= 0).any() or abs(held[crest] - swing[crest]) > HOLD_TOLERANCE \
+            or abs(held[trough] + swing[trough]) > HOLD_TOLERANCE:
+        raise measure.MeasureError(f"{path}: the load is held at {held[trough]:.4f} and {held[crest]:.4f} V, "
+                                   f"not at -{swing[trough]:g} and {swing[crest]:g} V")
+
+    margins = {(stage, role): [] for stage in STAGES for role in ROLES}
+    overdrive = []
+    for name, values in columns.items():
+        match = MARGIN_COLUMN.fullmatch(name)
+        if match and match.groups() in margins:
+            margins[match.groups()].append(values.min())
+        elif SWITCH_COLUMN.fullmatch(name):
+            overdrive.append(values.min())
+        else:
+            raise measure.MeasureError(f"{path}: unknown column {name}")
+    for (stage, role), found in margins.items():
+        if not found:
+            raise measure.MeasureError(f"{path}: no {role} device of {stage}")
+    if not overdrive:
+        raise measure.MeasureError(f"{path}: no switch of the load")
+
+    worst = {key: min(found) for key, found in margins.items()}
+    for (stage, role), value in worst.items():
+        print(f"{stage}_{role}_v = {value:.4f}")
+    for role in ROLES:
+        print(f"{role}_v = {min(worst[stage, role] for stage in STAGES):.4f}")
+    print(f"switch_overdrive_v = {min(overdrive):.4f}")
+
+
 def _last_periods(time, first, second, frequency, periods):
     keep = time >= _window_start(time, periods / frequency)
     return time[keep], first[keep], second[keep]
@@ -62,7 +110,7 @@ def _window_start(time, span):
     return start + 0.5 * step
 
 
-BENCHES = {"function": function, "im3": im3, "powerup": powerup}
+BENCHES = {"function": function, "im3": im3, "powerup": powerup, "headroom": headroom}
 
 
 def main(argv):

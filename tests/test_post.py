@@ -1,5 +1,5 @@
 # -----------------------------------------------------------------------------
-# test_post.py   Tests of the transient testbench figures
+# test_post.py   Tests of the figures that the testbenches leave in files
 # -----------------------------------------------------------------------------
 
 import math
@@ -184,6 +184,113 @@ def test_powerup_missing_file_fails(tmp_path, missing):
 
 
 # -----------------------------------------------------------------------------
+# Headroom
+# -----------------------------------------------------------------------------
+
+# trough, crest; the smallest of each group lies in a different state and column
+HEADROOM = {
+    "held":               (-0.40004, 0.39996),
+    "swing":              (0.4, 0.4),
+    "stage1_pair_short1": (1.72, 1.57),
+    "stage1_pair_long1":  (1.74, 1.59),
+    "stage1_pair_short2": (1.55, 1.71),
+    "stage1_pair_long2":  (1.59, 1.74),
+    "stage1_tail_short3": (0.423, 0.421),
+    "stage1_tail_long3":  (0.394, 0.396),
+    "stage2_pair_xm1":    (0.469, 0.161),
+    "stage2_pair_xm2":    (0.163, 0.469),
+    "stage2_tail_xm3":    (1.043, 1.041),
+    "stage3_pair_xm1":    (0.233, 0.793),
+    "stage3_pair_xm2":    (0.791, 0.235),
+    "stage3_tail_xm3":    (0.749, 0.609),
+    "stage3_tail_xm4":    (0.611, 0.748),
+    "stage3_tail_xm5":    (0.746, 0.606),
+    "stage3_tail_xm6":    (0.605, 0.745),
+    "switch_xq1":         (0.838, 0.388),
+    "switch_xq2":         (0.389, 0.837),
+}
+HEADROOM_FIGURES = {
+    "stage1_pair_v": 1.55, "stage1_tail_v": 0.394,
+    "stage2_pair_v": 0.161, "stage2_tail_v": 1.041,
+    "stage3_pair_v": 0.233, "stage3_tail_v": 0.605,
+    "pair_v": 0.161, "tail_v": 0.394, "switch_overdrive_v": 0.388,
+}
+
+
+def write_headroom(folder, columns=HEADROOM, crest_first=False):
+    names = list(columns)[::-1] if crest_first else list(columns)
+    rows = (1, 0) if crest_first else (0, 1)
+    lines = [" ".join(["v-sweep", *names])]
+    for row in rows:
+        sweep = 0.0136 if row else -0.0136
+        lines.append(" ".join(f"{value:.10e}" for value in [sweep, *(columns[name][row] for name in names)]))
+    (folder / "headroom.dat").write_text("\n".join(lines) + "\n")
+
+
+def changed(**columns):
+    return {name: values for name, values in {**HEADROOM, **columns}.items() if values is not None}
+
+
+@pytest.mark.parametrize("crest_first", [False, True])
+def test_headroom_takes_smallest_of_each_group(tmp_path, crest_first):
+    write_headroom(tmp_path, crest_first=crest_first)
+    values = figures(post("headroom", tmp_path))
+    assert values == pytest.approx(HEADROOM_FIGURES, abs=1e-4)
+
+
+@pytest.mark.parametrize("stage", ["stage1", "stage3"])
+def test_headroom_worst_pair_keeps_its_sign(tmp_path, stage):
+    # a device in triode has a negative margin, which must stay negative
+    name = {"stage1": "stage1_pair_long2", "stage3": "stage3_pair_xm2"}[stage]
+    write_headroom(tmp_path, changed(**{name: (1.0, -0.03)}))
+    values = figures(post("headroom", tmp_path))
+    assert values[f"{stage}_pair_v"] == pytest.approx(-0.03, abs=1e-4)
+    assert values["pair_v"] == pytest.approx(-0.03, abs=1e-4)
+    assert values["tail_v"] == pytest.approx(0.394, abs=1e-4)
+
+
+@pytest.mark.parametrize("held", [(-0.40004, 0.38), (-0.38, 0.39996), (0.4, 0.4), (-0.4, -0.4)])
+def test_headroom_load_off_target_fails(tmp_path, held):
+    write_headroom(tmp_path, changed(held=held))
+    result = post("headroom", tmp_path)
+    assert result.returncode == 1
+    assert "the load is held at" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("columns, message", [
+    (changed(stage2_tail_xm3=None), "no tail device of stage2"),
+    (changed(switch_xq1=None, switch_xq2=None), "no switch of the load"),
+    (changed(swing=None), "no column swing"),
+    (changed(stage4_pair_xm1=(0.5, 0.5)), "unknown column stage4_pair_xm1"),
+    (changed(stage2_pair_xm1=(0.469, math.nan)), "non-finite values"),
+])
+def test_headroom_incomplete_table_fails(tmp_path, columns, message):
+    write_headroom(tmp_path, columns)
+    result = post("headroom", tmp_path)
+    assert result.returncode == 1
+    assert message in result.stderr
+    assert result.stdout == ""
+
+
+def test_headroom_garbled_file_fails(tmp_path):
+    write_headroom(tmp_path)
+    path = tmp_path / "headroom.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0], lines[1], lines[2].rsplit(" ", 1)[0]]) + "\n")
+    result = post("headroom", tmp_path)
+    assert result.returncode == 1
+    assert "line 3 holds 19 values for 20 names" in result.stderr
+
+
+def test_headroom_missing_file_fails(tmp_path):
+    result = post("headroom", tmp_path)
+    assert result.returncode == 1
+    assert f"headroom: {tmp_path / 'headroom.dat'}: no such file" in result.stderr
+    assert result.stdout == ""
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
@@ -206,4 +313,4 @@ def test_signoff_dir_unset_fails(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     result = post("noise", tmp_path)
     assert result.returncode == 2
-    assert "usage: python3 -m hogback.post {function|im3|powerup}" in result.stderr
+    assert "usage: python3 -m hogback.post {function|im3|powerup|headroom}" in result.stderr

@@ -44,11 +44,20 @@ signoff/pending, with the figures they still miss.
 | Offset sigma, 30 seeds (stretch) | at most 1.5 mV | 4.85 mV | offset |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic (Icarus, RTL) |
 | Power-up settling, both supply orders | at most 10 us | 0.1 us | powerup |
+| Smallest Vds - Vdsat of a pair, load at +/-0.4 V | at least 0.1 V | 0.161 V (stage 2) | headroom |
+| Smallest Vds - Vdsat of a tail, load at +/-0.4 V | at least 0.1 V | 0.394 V (stage 1) | headroom |
+| Overdrive of the on switch at the output crest | at least 0.15 V | 0.388 V | headroom |
 
 A partial `signoff run` over the five corners (schematic) gave gains from
 22.60 dB (ss_3v0_85c) to 24.28 dB (sf_3v6_m40c), bandwidth of at least
 58.9 MHz, noise of at most 5.97 nV/rtHz, IM3 of at most -53.5 dBc and
 common-mode phase margin of at least 65.9 degrees at the corners it reached.
+The headroom bench, run alone at each of the five corners, meets its rows at
+all of them. The smallest pair margin is
+0.101 V (stage 2 at ss_3v0_m40c), the smallest tail margin 0.191 V (stage 1
+at ss_3v0_85c) and the smallest crest overdrive 0.349 V (ss_3v0_85c).
+Stage 1's margins come from gauge devices held at its node voltages, so they
+stay readable once the stage is extracted, and err low by up to 42 mV.
 The gain over mismatch falls to 22.25 dB at ss_3v0_85c. The testmode
 transient stops with 'timestep too small' before its last reading, and so do
 two of the powerup corners, so test_gain and startup are not measured yet.
