@@ -14,6 +14,8 @@ SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 
 # SPICE node names are case-insensitive, and 0 and gnd are global ground
 RESERVED = {"vddd", "vss", "0", "gnd"}
+RESET_PIN = "RESET_B"
+RESET_STATE = {"Q": "0", "Q_N": "{vddd}"}
 
 UNSUPPORTED = {
     "always", "initial", "reg", "parameter", "localparam", "defparam", "generate",
@@ -351,6 +353,20 @@ def convert(module, cells, source):
 
         terminals = [SUPPLIES[pin] if pin in SUPPLIES else nodes[connections[pin]] for pin in pins]
         lines.append(f"X{instance_names.add(plain(name))} {' '.join(terminals)} {cell}")
+
+    # Reset state of the flip-flops
+    # trst_n, pulled low inside the macro, clears every flop at power-up, as the
+    # powerup bench shows. Each flop's outputs are given that state as a
+    # nodeset, so the operating point starts there and does not fall back to a
+    # transient ramp that leaves storage nodes undecided.
+    nodesets = []
+    for cell, name, connections, line in module.instances:
+        if RESET_PIN in cells[cell]:
+            nodesets += [f"v({nodes[connections[pin]]})={value}"
+                         for pin, value in RESET_STATE.items() if connections.get(pin) is not None]
+    if nodesets:
+        lines.append(f".nodeset {' '.join(nodesets)}")
+
     lines.append(f".ends {module.name}")
     return lines
 

@@ -64,6 +64,7 @@ def test_small_netlist(kit_spice, tmp_path):
         "X_3_ State0 bus1 state0_1 vddd vss sg13g2_nor2_1",
         "X_4_ q1 State0 vddd vss sg13g2_buf_1",
         "X_5_ flag0 vddd vss sg13g2_tielo",
+        ".nodeset v(q0)=0 v(state0_1)={vddd}",
         ".ends small",
     ]
 
@@ -76,6 +77,14 @@ def test_pin_order_follows_kit(kit_spice):
             headers[words[1]] = words[2:]
     assert headers["sg13g2_inv_1"] == ["Y", "A", "VDD", "VSS"]
     assert headers["sg13g2_dfrbp_1"] == ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
+
+
+def test_reset_state_nodeset(kit_spice, tmp_path):
+    target = tmp_path / "small.spice"
+    assert convert(CASES / "mapped_small.v", target).returncode == 0
+    nodesets = [line for line in target.read_text().splitlines() if line.startswith(".nodeset")]
+    # Q cleared, Q_N at the logic supply, for the one flop of the case
+    assert nodesets == [".nodeset v(q0)=0 v(state0_1)={vddd}"]
 
 
 def test_supplies_appended(kit_spice, tmp_path):
