@@ -7,7 +7,7 @@ export PDK      := ihp-sg13g2
 PYTHON          ?= python3
 CORNER          ?= tt_3v3_27c
 CONFIG          := signoff/hogback.toml
-CONFIGS         := signoff/hb_stage1.toml $(CONFIG)
+CONFIGS         := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc

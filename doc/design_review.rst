@@ -28,14 +28,12 @@ column says whether the covering run has been made on the present schematics.
      - Fixed-copy tails let stage 1 pass 62% of the cold gm rise, so the gain
        spread over corners (about 2.5 dB) cannot fit the 2 dB window.
      - high
-     - hb_bias biases stage 1 from a constant-gm core on rppd whose core
-       device has the current density of the input pair. Stages 2 and 3 take
-       fixed copies and carry degeneration chosen by the allocation program
-       with its corner-spread bound.
+     - hb_bias biases stages 1 and 2 from a cascoded constant-gm core on rppd
+       whose devices have the length and current density of both pairs.
+       Stage 3 takes fixed copies. The allocation program's corner-spread
+       bound (0.036) sets the degeneration.
      - Rows gain, gain_mismatch and function at every corner, the allocation
-       test where the spread bound changes the answer, and row startup. The
-       rows run at every corner and the spread is not yet met (see the
-       pending list).
+       test where the spread bound changes the answer, and row startup.
    * - R2
      - A reference of vdd less a fixed rppd drop leaves an on switch of the
        quad almost cut off at the output crest at ff_3v6_m40c.
@@ -103,8 +101,10 @@ column says whether the covering run has been made on the present schematics.
      - A configuration of kind analog for the drawn input stage could judge it
        at fewer corners than the amplifier.
      - medium
-     - signoff/hb_stage1.toml will carry the five locked corners exactly.
-     - Not built yet: hb_stage1 is not drawn (pending list).
+     - signoff/hb_stage1.toml includes the locked hb_stage1.limits.toml,
+       which holds the five corners of the amplifier exactly.
+     - signoff's lock check compares both locked files at every run, and
+       every whole-amplifier row runs with hb_stage1 extracted.
    * - P1
      - With the constant-gm core stuck at zero current, stage 1 carries no
        current while stage 2 and the common-mode loop still hold the output
@@ -121,3 +121,55 @@ column says whether the covering run has been made on the present schematics.
      - high
      - Leaf cell hb_pulldown on trst_n.
      - The powerup bench leaves trst_n open.
+
+2 Review of the revised bias
+============================
+
+Moving stage 2's tail onto the constant-gm core changed the architecture, so
+the revised plan went to one reviewer who had only the specification and
+that plan. The reviewer rebuilt the stages on the kit with sizes of its own
+where the plan left them open, and reported the three findings below. The
+reviewer found no second operating point of the core (one non-zero crossing
+of its opened loop at every corner and down to a 1.5 V supply) and enough
+headroom on the core's PMOS mirror.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and status
+   * - B1
+     - At ss_3v0_m40c the core current falls by a quarter, so stage 2's
+       output, which is stage 3's gate, rises while the output common mode
+       is lowest. At the trough of 0.8 V p-p the stage 3 pair has 0.11 V of
+       Vds against 0.18 V of Vdsat, and IM3 reaches -35.6 dBc in the
+       reviewer's rebuild.
+     - high
+     - hb_stage2 sinks 25 (ibf - 0.4 ib2) from the node above its loads, so
+       its shared resistor carries a fixed 25 ibf, and stage 3's tails are
+       1.5 times wider.
+     - Rows im3 at every corner and stage3_pair_margin and
+       stage3_tail_margin of the headroom bench.
+   * - B2
+     - The plan's headroom table did not follow its sizes. The stage 1 tail
+       (160 um / 2 um at 0.94 mA) has about 0.4 V of Vdsat, not 0.2 V, and
+       stage 3's tail nodes sit near 0.64 V at ss_3v0_85c, which leaves no
+       room for a cascoded sink.
+     - medium
+     - Margins are measured, not tabulated. The headroom bench prints each
+       stage's pair and tail margin at the crest and trough of the output
+       at every corner. Stage 3's sinks stay simple mirrors.
+     - The nine rows of the headroom bench at every corner.
+   * - B3
+     - The stated core sizes give 38 to 43 uA instead of 48 uA.
+     - low
+     - Rb and the core size were set from the simulated core. The core now
+       runs four copies of ib1 with Rb of 390 ohm, and ib1 is 48 uA at
+       tt_3v3_27c.
+     - Characterisation run of the stages (stage currents at every corner)
+       and row supply_current.
+

@@ -39,23 +39,63 @@ in its own well tied to its source.
 4 Corner spread of the gain
 ===========================
 
-With fixed tail copies in stages 2 and 3, the gain at tt_3v3_27c is 23.5 dB
-but falls to 21.6 dB at ss_3v0_85c and rises to 24.5 dB at sf_3v6_m40c
-(core without the test network, before the allocation). The allocation
-program reports a spread bound of 0.10 infeasible, because the product of
-the return differences is fixed by the gain and the stage spreads (0.084,
-0.098 and 0.126) are too large. This is open and listed in signoff/pending.
+With fixed tail copies in stages 2 and 3, the gain at tt_3v3_27c was 23.5 dB
+but fell to 22.60 dB at ss_3v0_85c and rose to 24.28 dB at sf_3v6_m40c
+(schematic, signoff run). Stage 1 spread by 8.5% although its bias came from
+the constant-gm core. The core's M12 ran at about 2 V of Vds and its diode
+M11 at 0.75 V, both at L = 0.45 um, so DIBL moved gm times Rb by 10% between
+the 3.0 V and 3.6 V corners. The pair, at another Vds again, followed neither.
+The core devices and both pairs now have L = 0.9 um, an NMOS cascode holds M12
+at the Vds of M11, and stage 2 takes its tail from the core as well. The
+stage chain now spreads from 23.20 dB to 23.76 dB over the five corners
+(characterisation run on the schematics, recorded in the allocation record).
 
 5 Transient runs that stop
 ==========================
 
-The testmode transient stops with 'timestep too small' at a break cycle of
-the test logic (39.7 us at tt_3v3_27c), and the powerup transients stop when
-vddd arrives at sf_3v6_m40c and ss_3v0_m40c. Gear integration with relaxed
-gmin, abstol and chgtol carried a 21 us copy of the testmode run past the
-first stop, but not the whole run. The cause is not found yet, so test_gain,
-startup and startup_output stay in signoff/pending.
+The testmode transient stopped with 'timestep too small' at a break cycle of
+the test logic (39.7 us at tt_3v3_27c), and the powerup transients stopped
+when vddd arrived at sf_3v6_m40c and ss_3v0_m40c. See section 9 for the
+causes and fixes.
 
-The im3 transient at ss_3v0_m40c also ran for over 40 minutes without
-finishing, so the row im3 is pending there although it is met at the other
-four corners (-53.5 to -55.1 dBc).
+6 Gain mismatch from the bias core
+==================================
+
+The gain over mismatch had a sigma of 0.23 dB at tt_3v3_27c on the first cut
+and 0.175 dB after the corner fixes (ac testbench, 8 samples). The
+constant-gm core sets stage 1 and stage 2 gm through only about 75 mV across
+Rb, so a threshold mismatch of 1 mV between M11 and M12 moves both gains by
+about 1%. A block-level mismatch run with the mismatch of one block at a
+time gave 0.057 dB from the bias, 0.049 dB from stage 2, 0.062 dB from stage
+3 and 0.033 dB from stage 1. The core was made four times larger at the same
+current density, the tail diodes of stages 1 and 2 grew to 16 um / 2 um, and
+the load of stage 2 and the degeneration of stage 3 went to 2 um wide rppd.
+The ac testbench then gave 0.124 dB on the schematics and 0.065 dB with
+hb_stage1 extracted, whose pair fingers draw their mismatch one by one.
+
+7 Stage 3 out of saturation at the cold corners
+===============================================
+
+With stage 2 biased from the constant-gm core its current falls by a quarter
+at ss_3v0_m40c, so its output, which is stage 3's gate, rose to 1.99 V while
+the switch-replica reference put the output common mode at its lowest,
+1.35 V. At the trough of 0.8 V p-p the stage 3 pair came 30 mV into triode
+(operating-point probe of the characterisation deck, schematic). The review
+of the revised bias found the same case. hb_stage2 now carries a bleed that
+sinks 25 (ibf - 0.4 ib2) from the node above its loads, so its shared
+resistor carries 25 ibf whatever the constant-gm current. The stage 3 tails
+were widened 1.5 times for Vdsat. The smallest stage 3 pair margin is now
+0.19 V (ss_3v0_m40c) and the smallest tail margin 0.19 V (ss_3v0_85c).
+
+8 Operating point lost at the cold slow corner
+==============================================
+
+At ss_3v0_m40c the ac runs of mismatch samples 3, 4 and 5 failed Newton,
+gmin stepping and source stepping, and ngspice fell back to a transient
+operating point (signoff sim, ac testbench, 8 samples). Sample 5 solved
+with the test logic replaced by resistors, so the cause lies
+in the flip-flops of the synthesised logic, whose storage nodes Newton could
+not settle from a zero start. The mapped-netlist converter now writes a
+nodeset of each flop's reset state into hb_testctrl. trst_n is pulled low
+inside the macro, so that is the state the powerup testbench shows the flops
+reaching. With the nodesets, sample 5 solved by dynamic gmin stepping.

@@ -9,10 +9,10 @@
 set pair_w         400
 set pair_l         0.9
 set pair_fingers   40
-set rs_w           8
-set rs_l           0.71
-set rl_w           2
-set rl_l           9.76
+set rs_w           16
+set rs_l           1.688
+set rl_w           4
+set rl_l           19.76
 set r0_w           4
 set r0_l           6.4
 set tail_w         320

@@ -24,19 +24,19 @@ C {lab_pin.sym} 340 0 0 1 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 30 0 0 {name=l7 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pair: matched to M1, density and L of the core device} 420 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R3 w=8u l=0.71u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R3 w=16u l=1.688u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=tail}
 T {Rs1 31.8 ohm, F1 1.22 from the allocation run, wide for the 0.5 mA} 780 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=R4 w=8u l=0.71u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=R4 w=16u l=1.688u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 0 {name=l11 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1080 30 0 0 {name=l12 sig_type=std_logic lab=tail}
 T {Rs1 31.8 ohm, matched to R3} 1140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R1 w=2u l=9.76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R1 w=4u l=19.76u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 190 0 0 {name=l13 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 0 250 0 0 {name=l14 sig_type=std_logic lab=outp}
-T {RL1 1.3 kohm, gain 5 at F1} 60 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 220 0 0 {name=R2 w=2u l=9.76u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {RL1 1.3 kohm, gain 5.6 at F1, 4 um wide for offset} 60 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 220 0 0 {name=R2 w=4u l=19.76u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 190 0 0 {name=l15 sig_type=std_logic lab=cm1}
 C {lab_pin.sym} 360 250 0 0 {name=l16 sig_type=std_logic lab=outn}
 T {RL1 1.3 kohm} 420 170 0 0 0.2 0.2 {}
