@@ -19,53 +19,64 @@ xload vdd 0 outp outn lp ln hb_quad
 cbp   busp 0 100p
 cbn   busn 0 100p
 
-* tester pins through 50 ohm, clock running only while a setting is clocked in
+* ----------------------------------------------------------------------------
+* Tester
+* ----------------------------------------------------------------------------
+* Pins are driven through 50 ohm. tclk runs at 10 MHz, and only in a short
+* burst after each change of tmode or tsel. Each tap is read twice, once
+* before and once after tin steps, and the two tin levels alternate from tap
+* to tap. Tap 0 is read 9 us after each change, because the 100 pF bus
+* settles there through the attenuator's 5 kohm. The other taps are read
+* after 5 us, seven or more bus time constants at the slow corners.
+
 .param tin_lo={vdd/2-0.25} tin_hi={vdd/2+0.25}
-rclk  tclk  dclk  50
-rrst  trst_n drst 50
-rmode tmode dmode 50
-rsel1 tsel1 dsel1 50
-rsel0 tsel0 dsel0 50
-rtin  tin   dtin  50
-vrst  drst  0 pwl(0 0 1u 0 1.002u {vddd})
-vmode dmode 0 pwl(
-+ 0 0  1.9500u 0  1.9520u {vddd}
-+ )
-vsel0 dsel0 0 pwl(
-+ 0 0  14.4500u 0  14.4520u {vddd}  26.9500u {vddd}  26.9520u 0  39.4500u 0
-+ 39.4520u {vddd}
-+ )
-vsel1 dsel1 0 pwl(
-+ 0 0  26.9500u 0  26.9520u {vddd}
+rclk  tclk   dclk  50
+rrst  trst_n drst  50
+rmode tmode  dmode 50
+rsel1 tsel1  dsel1 50
+rsel0 tsel0  dsel0 50
+rtin  tin    dtin  50
+* each logic pin carries the 10 pF of its tester channel and pad, so its
+* edges reach the cells rounded by 0.5 ns as they do on a tester
+cpclk tclk   0 10p
+cprst trst_n 0 10p
+cpmod tmode  0 10p
+cpsl1 tsel1  0 10p
+cpsl0 tsel0  0 10p
+vrst  drst  0 pwl(0 0 0.5u 0 0.502u {vddd})
+vmode dmode 0 pwl(0 0 0.6u 0 0.602u {vddd})
+vclk dclk 0 pwl(
++ 0 0  0.8000u 0  0.8020u {vddd}  0.8500u {vddd}
++ 0.8520u 0  0.9000u 0  0.9020u {vddd}  0.9500u {vddd}
++ 0.9520u 0  1.0000u 0  1.0020u {vddd}  1.0500u {vddd}
++ 1.0520u 0  1.1000u 0  1.1020u {vddd}  1.1500u {vddd}
++ 1.1520u 0  1.2000u 0  1.2020u {vddd}  1.2500u {vddd}
++ 1.2520u 0  1.3000u 0  1.3020u {vddd}  1.3500u {vddd}
++ 1.3520u 0  19.5000u 0  19.5020u {vddd}  19.5500u {vddd}
++ 19.5520u 0  19.6000u 0  19.6020u {vddd}  19.6500u {vddd}
++ 19.6520u 0  19.7000u 0  19.7020u {vddd}  19.7500u {vddd}
++ 19.7520u 0  19.8000u 0  19.8020u {vddd}  19.8500u {vddd}
++ 19.8520u 0  30.0000u 0  30.0020u {vddd}  30.0500u {vddd}
++ 30.0520u 0  30.1000u 0  30.1020u {vddd}  30.1500u {vddd}
++ 30.1520u 0  30.2000u 0  30.2020u {vddd}  30.2500u {vddd}
++ 30.2520u 0  30.3000u 0  30.3020u {vddd}  30.3500u {vddd}
++ 30.3520u 0  40.5000u 0  40.5020u {vddd}  40.5500u {vddd}
++ 40.5520u 0  40.6000u 0  40.6020u {vddd}  40.6500u {vddd}
++ 40.6520u 0  40.7000u 0  40.7020u {vddd}  40.7500u {vddd}
++ 40.7520u 0  40.8000u 0  40.8020u {vddd}  40.8500u {vddd}
++ 40.8520u 0
 + )
 vtin dtin 0 pwl(
-+ 0 {tin_lo}  8.2000u {tin_lo}  8.2100u {tin_hi}  14.2000u {tin_hi}  14.2100u {tin_lo}  20.7000u {tin_lo}
-+ 20.7100u {tin_hi}  26.7000u {tin_hi}  26.7100u {tin_lo}  33.2000u {tin_lo}  33.2100u {tin_hi}  39.2000u {tin_hi}
-+ 39.2100u {tin_lo}  45.7000u {tin_lo}  45.7100u {tin_hi}  51.7000u {tin_hi}  51.7100u {tin_lo}
++ 0 {tin_lo}  10.3200u {tin_lo}  10.3300u {tin_hi}  24.8200u {tin_hi}
++ 24.8300u {tin_lo}  35.3200u {tin_lo}  35.3300u {tin_hi}  45.8200u {tin_hi}
++ 45.8300u {tin_lo}
 + )
-vclk dclk 0 pwl(
-+ 0 0  2.1000u 0  2.1020u {vddd}  2.1250u {vddd}  2.1270u 0  2.1500u 0
-+ 2.1520u {vddd}  2.1750u {vddd}  2.1770u 0  2.2000u 0  2.2020u {vddd}  2.2250u {vddd}
-+ 2.2270u 0  2.2500u 0  2.2520u {vddd}  2.2750u {vddd}  2.2770u 0  2.3000u 0
-+ 2.3020u {vddd}  2.3250u {vddd}  2.3270u 0  2.3500u 0  2.3520u {vddd}  2.3750u {vddd}
-+ 2.3770u 0  2.4000u 0  2.4020u {vddd}  2.4250u {vddd}  2.4270u 0  2.4500u 0
-+ 2.4520u {vddd}  2.4750u {vddd}  2.4770u 0  14.6000u 0  14.6020u {vddd}  14.6250u {vddd}
-+ 14.6270u 0  14.6500u 0  14.6520u {vddd}  14.6750u {vddd}  14.6770u 0  14.7000u 0
-+ 14.7020u {vddd}  14.7250u {vddd}  14.7270u 0  14.7500u 0  14.7520u {vddd}  14.7750u {vddd}
-+ 14.7770u 0  14.8000u 0  14.8020u {vddd}  14.8250u {vddd}  14.8270u 0  14.8500u 0
-+ 14.8520u {vddd}  14.8750u {vddd}  14.8770u 0  14.9000u 0  14.9020u {vddd}  14.9250u {vddd}
-+ 14.9270u 0  14.9500u 0  14.9520u {vddd}  14.9750u {vddd}  14.9770u 0  27.1000u 0
-+ 27.1020u {vddd}  27.1250u {vddd}  27.1270u 0  27.1500u 0  27.1520u {vddd}  27.1750u {vddd}
-+ 27.1770u 0  27.2000u 0  27.2020u {vddd}  27.2250u {vddd}  27.2270u 0  27.2500u 0
-+ 27.2520u {vddd}  27.2750u {vddd}  27.2770u 0  27.3000u 0  27.3020u {vddd}  27.3250u {vddd}
-+ 27.3270u 0  27.3500u 0  27.3520u {vddd}  27.3750u {vddd}  27.3770u 0  27.4000u 0
-+ 27.4020u {vddd}  27.4250u {vddd}  27.4270u 0  27.4500u 0  27.4520u {vddd}  27.4750u {vddd}
-+ 27.4770u 0  39.6000u 0  39.6020u {vddd}  39.6250u {vddd}  39.6270u 0  39.6500u 0
-+ 39.6520u {vddd}  39.6750u {vddd}  39.6770u 0  39.7000u 0  39.7020u {vddd}  39.7250u {vddd}
-+ 39.7270u 0  39.7500u 0  39.7520u {vddd}  39.7750u {vddd}  39.7770u 0  39.8000u 0
-+ 39.8020u {vddd}  39.8250u {vddd}  39.8270u 0  39.8500u 0  39.8520u {vddd}  39.8750u {vddd}
-+ 39.8770u 0  39.9000u 0  39.9020u {vddd}  39.9250u {vddd}  39.9270u 0  39.9500u 0
-+ 39.9520u {vddd}  39.9750u {vddd}  39.9770u 0
+vsel0 dsel0 0 pwl(
++ 0 0  19.4000u 0  19.4020u {vddd}  29.9000u {vddd}
++ 29.9020u 0  40.4000u 0  40.4020u {vddd}
++ )
+vsel1 dsel1 0 pwl(
++ 0 0  29.9000u 0  29.9020u {vddd}
 + )
 
 .control
@@ -73,33 +84,36 @@ set num_threads=1
 ac lin 1 100k 100k
 let normal_gain_db = db(v(lp) - v(ln))
 echo "normal_gain_db = $&normal_gain_db"
-option method=gear reltol=1e-4 gmin=1e-10 abstol=1e-10 chgtol=1e-14
-tran 2n 52.0000u 0 100n
+option method=gear reltol=1e-4
+* Steps of at most 20 ns: after a 100 ns step the first step past a pin's
+* edge failed to converge at some corners (Hogback design failures,
+* section 9).
+tran 2n 50.9u 0 20n
 let bus = v(busp) - v(busn)
-meas tran bus0lo find bus at=8.1800u
-meas tran tin0lo find v(dtin) at=8.1800u
+meas tran bus0lo find bus at=10.3000u
+meas tran tin0lo find v(dtin) at=10.3000u
 echo "tap_reading tap=0 tin=$&tin0lo bus=$&bus0lo"
-meas tran bus0hi find bus at=14.1800u
-meas tran tin0hi find v(dtin) at=14.1800u
+meas tran bus0hi find bus at=19.3300u
+meas tran tin0hi find v(dtin) at=19.3300u
 echo "tap_reading tap=0 tin=$&tin0hi bus=$&bus0hi"
-meas tran bus1lo find bus at=20.6800u
-meas tran tin1lo find v(dtin) at=20.6800u
-echo "tap_reading tap=1 tin=$&tin1lo bus=$&bus1lo"
-meas tran bus1hi find bus at=26.6800u
-meas tran tin1hi find v(dtin) at=26.6800u
+meas tran bus1hi find bus at=24.8000u
+meas tran tin1hi find v(dtin) at=24.8000u
 echo "tap_reading tap=1 tin=$&tin1hi bus=$&bus1hi"
-meas tran bus2lo find bus at=33.1800u
-meas tran tin2lo find v(dtin) at=33.1800u
+meas tran bus1lo find bus at=29.8300u
+meas tran tin1lo find v(dtin) at=29.8300u
+echo "tap_reading tap=1 tin=$&tin1lo bus=$&bus1lo"
+meas tran bus2lo find bus at=35.3000u
+meas tran tin2lo find v(dtin) at=35.3000u
 echo "tap_reading tap=2 tin=$&tin2lo bus=$&bus2lo"
-meas tran bus2hi find bus at=39.1800u
-meas tran tin2hi find v(dtin) at=39.1800u
+meas tran bus2hi find bus at=40.3300u
+meas tran tin2hi find v(dtin) at=40.3300u
 echo "tap_reading tap=2 tin=$&tin2hi bus=$&bus2hi"
-meas tran bus3lo find bus at=45.6800u
-meas tran tin3lo find v(dtin) at=45.6800u
-echo "tap_reading tap=3 tin=$&tin3lo bus=$&bus3lo"
-meas tran bus3hi find bus at=51.6800u
-meas tran tin3hi find v(dtin) at=51.6800u
+meas tran bus3hi find bus at=45.8000u
+meas tran tin3hi find v(dtin) at=45.8000u
 echo "tap_reading tap=3 tin=$&tin3hi bus=$&bus3hi"
+meas tran bus3lo find bus at=50.8300u
+meas tran tin3lo find v(dtin) at=50.8300u
+echo "tap_reading tap=3 tin=$&tin3lo bus=$&bus3lo"
 linearize v(vdd) v(xdut.en_norm) v(xdut.en_test)
 let both = (v(xdut.en_norm) gt v(vdd)/2) * (v(xdut.en_test) gt v(vdd)/2)
 let enable_overlap_ns = mean(both) * length(both) * 2

@@ -99,3 +99,59 @@ not settle from a zero start. The mapped-netlist converter now writes a
 nodeset of each flop's reset state into hb_testctrl. trst_n is pulled low
 inside the macro, so that is the state the powerup testbench shows the flops
 reaching. With the nodesets, sample 5 solved by dynamic gmin stepping.
+
+9 Causes and fixes of the stopped transients
+============================================
+
+Power-up with vddd first. The powerup transient stopped about 0.59 us into
+the vddd ramp at ss_3v0_m40c and sf_3v6_m40c, with vdd still at zero; the
+message named xdut.ib1, but the nodes that moved were the storage nodes of
+the flip-flops in hb_testctrl, which were crossing from 0.2 V to 0.5 V with
+vddd. Only the two flops of the reset synchroniser were cleared by trst_n.
+The setting and enable flops were cleared by the synchroniser's output, which
+has no defined level while vddd is below the cells' thresholds, so their
+latches had nothing to hold them while vddd crossed the point where each
+latch becomes bistable. Every flop is now cleared by trst_n itself, which the
+pad pull-down holds low from the start. The release is synchronised at the
+input instead: the input synchronisers load zero until trst_n has been high
+for two tclk edges, and every later flop loads its own reset value meanwhile.
+The logic bench passes with the change, and the powerup bench then ran
+through in both supply orders at all five corners (signoff sim powerup,
+hb_stage1 extracted).
+
+Inputs floating in the break cycle. With both input switches and tap 0 off,
+ap and an had no DC path, and the charge of the opening switches kicked them
+to 2.9 V and 0.9 V in a short copy of the testmode run. The new cell
+hb_inhold holds both at vdd/2 through about 550 kohm of rhigh each, from a
+rhigh divider of the same unit. At tt_3v3_27c it costs 3 uA, 0.002 dB of
+gain and 34 pV/rtHz behind 140 ohm (block bench hb_inhold.sp, run by hand).
+The attenuator now runs whenever the normal input is off, so its outputs are
+already at their level when the test switch closes after a break.
+
+Clock above the pin table. The testmode bench clocked tclk at 40 MHz, above
+the 20 MHz maximum. It now clocks bursts at 10 MHz, only after a change of
+tmode or tsel.
+
+Stops at the tester's edges. With the fixes above, the testmode transient
+still stopped with 'timestep too small' at one corner or another, always at
+the first step past the start of an edge of a logic pin (tclk falling, tsel0
+rising, trst_n rising), with the message naming a different node each time
+(trst_n, xdut.ib1, xdut.en_test, inp). At ss_3v0_m40c over the first 1.2 us,
+the same logic with the same stimulus and nothing else ran through, and so
+did the whole circuit with the logic replaced by sources, or with the
+shifters' inputs buffered by ideal amplifiers. Any small change moved the
+stop to another edge or removed it: ideal resistors in place of the pull-down
+or of hb_inhold, other tolerances (abstol, vntol, chgtol, trtol, itl4), KLU,
+gmin of 1e-10 and trapezoidal integration each ran through at one corner
+and stopped at another. No node without a state was found. Two changes to
+the bench together made every corner run through. Each logic pin now
+carries 10 pF for its tester channel and pad, which the bench had left out,
+so an edge reaches the cells rounded by 0.5 ns instead of within
+picoseconds. And the transient takes steps of at most 20 ns, where it took
+up to 100 ns before an edge; with either change alone one corner of five
+still stopped. Both run at every corner with the options the deck always
+uses (gear, reltol of 1e-4), and the testmode bench ran through at all five
+corners (hand runs of the signoff deck at tt_3v3_27c, ss_3v0_m40c and
+ff_3v6_m40c, signoff sim at ss_3v0_85c and sf_3v6_m40c, hb_stage1
+extracted). A lowered pivtol, tried for speed, stopped the run at
+tt_3v3_27c and was taken out.

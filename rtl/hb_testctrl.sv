@@ -13,28 +13,30 @@ module hb_testctrl (
 );
 
     // Reset synchroniser
-    // trst_n clears every flop without a clock, but its release reaches the
-    // other flops only after two tclk edges, so no flop leaves reset near its
-    // own clock edge. The logic stays in normal mode meanwhile.
+    // Every flop is cleared by trst_n itself, which the pad pull-down holds
+    // low while vddd ramps, so no flop waits for another flop's output to be
+    // reset at power-up. The release is synchronised at the input instead:
+    // the input synchronisers load zero until two tclk edges after trst_n
+    // rises, and until then every later flop loads its own reset value.
     logic [1:0] reset_sync;
-    logic       reset_n;
+    logic       running;
 
     always_ff @(posedge tclk or negedge trst_n)
         if (!trst_n) reset_sync <= 2'b00;
         else         reset_sync <= {reset_sync[0], 1'b1};
 
-    assign reset_n = reset_sync[1];
+    assign running = reset_sync[1];
 
     // Input synchronisers
     logic [2:0] setting_meta;
     logic [2:0] setting;
 
-    always_ff @(posedge tclk or negedge reset_n)
-        if (!reset_n) begin
+    always_ff @(posedge tclk or negedge trst_n)
+        if (!trst_n) begin
             setting_meta <= 3'b000;
             setting      <= 3'b000;
         end else begin
-            setting_meta <= {tmode, tsel};
+            setting_meta <= running ? {tmode, tsel} : 3'b000;
             setting      <= setting_meta;
         end
 
@@ -53,8 +55,8 @@ module hb_testctrl (
 
     assign make = (enables == 6'b000000) || (enables == target);
 
-    always_ff @(posedge tclk or negedge reset_n)
-        if (!reset_n) enables <= 6'b100000;
+    always_ff @(posedge tclk or negedge trst_n)
+        if (!trst_n)  enables <= 6'b100000;
         else          enables <= make ? target : 6'b000000;
 
     assign {in_norm, in_test, tap_en} = enables;

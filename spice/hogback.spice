@@ -20,9 +20,12 @@ xs3     vdd vss s2p s2n outp outn ib3 vctl                  hb_stage3
 xcmfb   vdd vss outp outn vctl ibcm                         hb_cmfb
 
 * input selection
+* The attenuator runs whenever the normal input is off, so it is settled at
+* vdd/2 before the test switch closes and while it opens.
 xswn    vdd vss inp inn ap an en_norm enb_norm              hb_inswitch
 xswt    vdd vss attp attn ap an en_test enb_test            hb_inswitch
-xatt    vdd vss tin attp attn en_test                       hb_atten
+xatt    vdd vss tin attp attn enb_norm                      hb_atten
+xhold   vdd vss ap an                                       hb_inhold
 
 * taps onto the test bus, each in phase with the input
 xtap0   vdd vss ap an busp busn en_tap0 enb_tap0            hb_tap
