@@ -84,10 +84,11 @@ set num_threads=1
 ac lin 1 100k 100k
 let normal_gain_db = db(v(lp) - v(ln))
 echo "normal_gain_db = $&normal_gain_db"
-option method=gear reltol=1e-4
-* Steps of at most 20 ns: after a 100 ns step the first step past a pin's
-* edge failed to converge at some corners (Hogback design failures,
-* section 9).
+option method=gear reltol=1e-4 trtol=1
+* Steps of at most 20 ns, and a truncation-error tolerance seven times
+* tighter than the default (trtol=1): with longer steps the first steps
+* past a pin's edge failed to converge at one corner or another (Hogback
+* design failures, section 9).
 tran 2n 50.9u 0 20n
 let bus = v(busp) - v(busn)
 meas tran bus0lo find bus at=10.3000u

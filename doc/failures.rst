@@ -122,9 +122,16 @@ hb_stage1 extracted).
 Inputs floating in the break cycle. With both input switches and tap 0 off,
 ap and an had no DC path, and the charge of the opening switches kicked them
 to 2.9 V and 0.9 V in a short copy of the testmode run. The new cell
-hb_inhold holds both at vdd/2 through about 550 kohm of rhigh each, from a
-rhigh divider of the same unit. At tt_3v3_27c it costs 3 uA, 0.002 dB of
-gain and 34 pV/rtHz behind 140 ohm (block bench hb_inhold.sp, run by hand).
+hb_inhold holds both at vdd/2 through about 150 kohm of rppd each, from an
+rppd divider of the same unit. At tt_3v3_27c it costs 11 uA, 0.008 dB of
+gain and 66 pV/rtHz behind 140 ohm (block bench hb_inhold.sp, run by hand).
+The first hold was of rhigh, about 550 kohm a leg. With it, the ac run of
+mismatch sample 8 at ff_3v6_m40c failed Newton, gmin stepping (which
+reported a singular matrix at an internal node of a hold resistor) and
+source stepping, and its transient operating point ended in NaN after ten
+minutes (whole signoff run). The same sample solved with the hold of rppd,
+and the ac runs of eight samples at ff_3v6_m40c and at ss_3v0_m40c then
+solved without the transient fallback (signoff sim ac).
 The attenuator now runs whenever the normal input is off, so its outputs are
 already at their level when the test switch closes after a break.
 
@@ -141,17 +148,18 @@ the same logic with the same stimulus and nothing else ran through, and so
 did the whole circuit with the logic replaced by sources, or with the
 shifters' inputs buffered by ideal amplifiers. Any small change moved the
 stop to another edge or removed it: ideal resistors in place of the pull-down
-or of hb_inhold, other tolerances (abstol, vntol, chgtol, trtol, itl4), KLU,
+or of hb_inhold, other tolerances (abstol, vntol, chgtol, itl4), KLU,
 gmin of 1e-10 and trapezoidal integration each ran through at one corner
-and stopped at another. No node without a state was found. Two changes to
-the bench together made every corner run through. Each logic pin now
-carries 10 pF for its tester channel and pad, which the bench had left out,
-so an edge reaches the cells rounded by 0.5 ns instead of within
-picoseconds. And the transient takes steps of at most 20 ns, where it took
-up to 100 ns before an edge; with either change alone one corner of five
-still stopped. Both run at every corner with the options the deck always
-uses (gear, reltol of 1e-4), and the testmode bench ran through at all five
-corners (hand runs of the signoff deck at tt_3v3_27c, ss_3v0_m40c and
-ff_3v6_m40c, signoff sim at ss_3v0_85c and sf_3v6_m40c, hb_stage1
-extracted). A lowered pivtol, tried for speed, stopped the run at
-tt_3v3_27c and was taken out.
+and stopped at another. No node without a state was found.
+
+Each logic pin now carries 10 pF for its tester channel and pad, which the bench had left out, so an edge reaches
+the cells rounded by 0.5 ns instead of within picoseconds. That alone, or
+with steps of at most 20 ns in place of 100 ns, still left one corner of
+five stopping, and so did a print step of 0.1 ns or the rppd hold. With the
+pin capacitance, 20 ns steps and a truncation-error tolerance seven times
+tighter than the default (trtol=1), the testmode deck ran through at all
+five corners (hand runs of the signoff deck, hb_stage1 extracted), with the
+same options at every corner. This is a guard against the simulator, not a
+fix of the circuit, and the cause inside the simulator was not found.
+A lowered pivtol, tried for speed, stopped the run at tt_3v3_27c and was
+taken out.

@@ -16,6 +16,8 @@ stage 3's input through a bleed in stage 2.
 A common-mode loop with a switch-replica reference steers part of stage 3's
 tail. In test mode a production tester drives the input through an rppd
 attenuator and reads each stage's output at DC on a differential test bus.
+A weak rppd hold keeps stage 1's inputs at vdd/2 while both input switches
+are off, in the break cycle of every change of test setting.
 
 ```
  inp/inn -> [hb_inswitch] -> [hb_stage1] -> [hb_stage2] -> [hb_stage3] -> outp/outn
@@ -26,6 +28,7 @@ attenuator and reads each stage's output at DC on a differential test bus.
  iref -> [hb_bias] -> ib1, ib2 (constant-gm core), ib3, ibcm, ibf (reference copies)
  tclk trst_n tmode tsel[1:0] -> [hb_testctrl] -> 6 x level shifter -> switch enables
  vddd -> [hb_supplyok] -> vddd_ok -> every level shifter; trst_n -> [hb_pulldown]
+ ap/an -> [hb_inhold] (about 150 kohm to vdd/2 each)
 ```
 
 ## Results
