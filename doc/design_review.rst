@@ -13,7 +13,7 @@ The architecture was reviewed before design work by reviewers who had no part
 in it. They worked concrete cases by hand and reported only faults they could
 show. A second reading of the plan added P1 and P2. The table below gives each
 failing case, its severity, the fix as built and what covers it. The last
-column says whether the covering run has been made on the present schematics.
+column says whether the covering run has been made on the present design.
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +33,9 @@ column says whether the covering run has been made on the present schematics.
        Stage 3 takes fixed copies. The allocation program's corner-spread
        bound (0.036) sets the degeneration.
      - Rows gain, gain_mismatch and function at every corner, the allocation
-       test where the spread bound changes the answer, and row startup.
+       test where the spread bound changes the answer, and row startup. All
+       met in the whole signoff run with hb_stage1 extracted (gain 23.17 to
+       23.76 dB, mismatch samples 22.96 to 23.80 dB).
    * - R2
      - A reference of vdd less a fixed rppd drop leaves an on switch of the
        quad almost cut off at the output crest at ff_3v6_m40c.
@@ -43,7 +45,9 @@ column says whether the covering run has been made on the present schematics.
        0.2 V peak swing and 0.25 V of overdrive.
      - Rows im3 and function at ff_3v6_m40c, and project row
        switch_overdrive (headroom bench) at every corner, met on the
-       schematics. The planted fault replica_body fails that row.
+       schematics. The planted fault replica_body fails that row. Met in
+       the whole signoff run (crest overdrive at least 0.35 V), and the
+       fault was caught there.
    * - R3
      - Headroom checked only cold leaves stage 3 near triode at the output
        trough at ss_3v0_85c.
@@ -52,7 +56,8 @@ column says whether the covering run has been made on the present schematics.
        their levels. The replica-set output level rises when hot.
      - Rows im3 and function at ss_3v0_85c, and the project rows of the
        headroom bench (Vds - Vdsat of each stage's pair and tails at the
-       output crest and trough) at every corner, met on the schematics.
+       output crest and trough) at every corner. Met in the whole signoff
+       run with hb_stage1 extracted (smallest margin 0.19 V).
    * - R4
      - With vddd absent the level-shifter latches keep whatever the vdd ramp
        leaves, and tap0 with tap3 on closes a loop around the amplifier.
@@ -60,7 +65,8 @@ column says whether the covering run has been made on the present schematics.
      - hb_supplyok holds every shifter in its normal-mode state while vddd is
        below about 0.8 V, and hb_pulldown holds trst_n low.
      - Row startup: the powerup bench holds vddd off for 15 us after vdd and
-       also runs the reverse order, with trst_n left open.
+       also runs the reverse order, with trst_n left open. Met at every
+       corner in the whole signoff run (at most 0.11 us).
    * - R5
      - One enable for both input switches allows no cycle with both off, and
        the slow shifter edge overlaps the fast one.
@@ -68,13 +74,15 @@ column says whether the covering run has been made on the present schematics.
      - Separate in_norm and in_test enables, both low in the break cycle, each
        with its own shifter.
      - Row logic_bench checks the break cycle. The testmode bench prints
-       enable_overlap_ns.
+       enable_overlap_ns. Both ran in the whole signoff run (no failure, and
+       0 ns of overlap at every corner).
    * - R6
      - The shifters' worst supply pair (3.6 V with 1.08 V, slow NMOS, fast
        PMOS, cold) was no corner.
      - medium
      - Corner sf_3v6_m40c with vddd at 1.08 V, and current-limited shifters.
-     - Rows test_gain and startup at sf_3v6_m40c.
+     - Rows test_gain and startup at sf_3v6_m40c, both met in the whole
+       signoff run.
    * - R7
      - Cold corners raise both loop gms, moving the common-mode crossover near
        the output pole, so the margin falls under 55 degrees.
@@ -82,21 +90,24 @@ column says whether the covering run has been made on the present schematics.
      - Crossover placed near 14 MHz at typical with 1.2 pF of cmim on vctl and
        degenerated error-pair and steered-tail devices, the sense divider
        bypassed by cmim.
-     - Row cm_phase_margin at every corner.
+     - Row cm_phase_margin at every corner, met in the whole signoff run
+       (at least 64.0 degrees).
    * - R8
      - The noise budget gave stages 2 and 3 too little, and stage 3's split
        tails are differential.
      - medium
      - Budget corrected. The allocation program counts each stage's
        input-referred noise referred through the gains ahead of it.
-     - Row noise at every corner and row model_noise (the model bench is not
-       yet built).
+     - Row noise at every corner, met in the whole signoff run (at most
+       4.70 nV/rtHz), and row model_noise, which has not run because the
+       model bench is not built yet.
    * - R9
      - Bounding the degeneration noise 4kT(F - 1)/gm by 4kT F/gm biases F1 low.
      - medium
      - Condensation of F - 1 into a monomial at each solve until F settles
        within 1%.
-     - Allocation test of the degeneration noise against its exact value.
+     - Allocation test of the degeneration noise against its exact value,
+       which passes in the Python tests.
    * - R10
      - A configuration of kind analog for the drawn input stage could judge it
        at fewer corners than the amplifier.
@@ -104,7 +115,8 @@ column says whether the covering run has been made on the present schematics.
      - signoff/hb_stage1.toml includes the locked hb_stage1.limits.toml,
        which holds the five corners of the amplifier exactly.
      - signoff's lock check compares both locked files at every run, and
-       every whole-amplifier row runs with hb_stage1 extracted.
+       every whole-amplifier row runs with hb_stage1 extracted. Both
+       configurations ran whole, and hb_stage1 passed at the five corners.
    * - P1
      - With the constant-gm core stuck at zero current, stage 1 carries no
        current while stage 2 and the common-mode loop still hold the output
@@ -114,13 +126,15 @@ column says whether the covering run has been made on the present schematics.
      - The powerup bench applies 10 mV of differential input in both supply
        orders and compares the settled output with 10 mV times the
        normal-mode gain of the same deck.
-     - Project row startup_output (at most 1 dB), at every corner.
+     - Project row startup_output (at most 1 dB), at every corner, met in
+       the whole signoff run (at most 0.033 dB).
    * - P2
      - No block contained the pull-down that the pin table promises on
        trst_n, so an open pin could wake the flops in any state.
      - high
      - Leaf cell hb_pulldown on trst_n.
-     - The powerup bench leaves trst_n open.
+     - The powerup bench leaves trst_n open, and ran through in both
+       supply orders at every corner in the whole signoff run.
 
 2 Review of the revised bias
 ============================
@@ -153,7 +167,8 @@ headroom on the core's PMOS mirror.
        its shared resistor carries a fixed 25 ibf, and stage 3's tails are
        1.5 times wider.
      - Rows im3 at every corner and stage3_pair_margin and
-       stage3_tail_margin of the headroom bench.
+       stage3_tail_margin of the headroom bench, met in the whole signoff
+       run (im3 at most -51.3 dBc, margins at least 0.19 V).
    * - B2
      - The plan's headroom table did not follow its sizes. The stage 1 tail
        (160 um / 2 um at 0.94 mA) has about 0.4 V of Vdsat, not 0.2 V, and
@@ -163,7 +178,8 @@ headroom on the core's PMOS mirror.
      - Margins are measured, not tabulated. The headroom bench prints each
        stage's pair and tail margin at the crest and trough of the output
        at every corner. Stage 3's sinks stay simple mirrors.
-     - The nine rows of the headroom bench at every corner.
+     - The nine rows of the headroom bench at every corner, met in the
+       whole signoff run.
    * - B3
      - The stated core sizes give 38 to 43 uA instead of 48 uA.
      - low
@@ -171,5 +187,5 @@ headroom on the core's PMOS mirror.
        runs four copies of ib1 with Rb of 390 ohm, and ib1 is 48 uA at
        tt_3v3_27c.
      - Characterisation run of the stages (stage currents at every corner)
-       and row supply_current.
+       and row supply_current, met in the whole signoff run (4.18 mA).
 

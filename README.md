@@ -33,40 +33,49 @@ are off, in the break cycle of every change of test setting.
 
 ## Results
 
-Each figure below comes from the named testbench, simulated on the schematics
-before hb_stage1 was drawn, at tt_3v3_27c (3.3 V, 27 C) with `signoff sim
-signoff/hogback.toml BENCH --corner tt_3v3_27c`. The corner rows and mismatch runs are listed in
-signoff/pending, with the figures they still miss.
+The figures below come from one whole `signoff run signoff/hogback.toml` on
+the sources of this commit (20 December 2026, SIGNOFF OPEN, 841 s at -j 8).
+hb_stage1 was simulated extracted from its layout (capacitance only) and
+every other cell from its schematic. Each row gives the worst figure over
+the five locked corners, the corner where it falls, and the typical figure
+at tt_3v3_27c. The mismatch rows draw 8 fixed seeds a corner (30 for the
+offset).
 
-| Figure | Limit | Result | Testbench |
-|---|---|---|---|
-| Gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.47 dB | ac |
-| Gain in transient, 0.8 V p-p at the load | 22.5 to 24.5 dB | 23.38 dB | function |
-| -3 dB bandwidth | at least 30 MHz | 67.0 MHz | ac |
-| Input noise at 1 MHz | at most 8 nV/rtHz | 5.02 nV/rtHz | noise |
-| IM3, 4.9 and 5.1 MHz, 0.8 V p-p | at most -45 dBc | -54.2 dBc | im3 |
-| Common-mode loop phase margin | at least 55 deg | 72.6 deg at 13.1 MHz | cmloop |
-| Supply current (reference excluded) | at most 5 mA | 3.63 mA | supply |
-| Offset sigma, 30 seeds (stretch) | at most 1.5 mV | 4.85 mV | offset |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | logic (Icarus, RTL) |
-| Power-up settling, both supply orders | at most 10 us | 0.1 us | powerup |
-| Smallest Vds - Vdsat of a pair, load at +/-0.4 V | at least 0.1 V | 0.161 V (stage 2) | headroom |
-| Smallest Vds - Vdsat of a tail, load at +/-0.4 V | at least 0.1 V | 0.394 V (stage 1) | headroom |
-| Overdrive of the on switch at the output crest | at least 0.15 V | 0.388 V | headroom |
+| Row | Limit | Worst | at | tt_3v3_27c |
+|---|---|---|---|---|
+| gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.17 to 23.76 dB | ss_3v0_85c, ff_3v6_m40c | 23.47 dB |
+| gain_mismatch, 40 samples | 22.5 to 24.5 dB | 22.96 to 23.80 dB | ss_3v0_85c s8, ff_3v6_m40c s6 | sigma 0.068 dB |
+| bandwidth, -3 dB | at least 30 MHz | 50.4 MHz | ss_3v0_85c | 57.0 MHz |
+| noise, input-referred, 1 MHz | at most 8 nV/rtHz | 4.70 nV/rtHz | ss_3v0_85c | 4.01 nV/rtHz |
+| im3, 4.9 and 5.1 MHz, 0.8 V p-p | at most -45 dBc | -51.3 dBc | ss_3v0_m40c | -54.2 dBc |
+| cm_phase_margin | at least 55 deg | 64.0 deg | ff_3v6_m40c | 70.6 deg |
+| test_gain, test-mode against normal gain | at most 0.3 dB | 0.017 dB | ss_3v0_m40c | 0.010 dB |
+| supply_current (typical corner only) | at most 5 mA | | | 4.18 mA |
+| function_typical, transient, 0.8 V p-p | 22.5 to 24.5 dB | | | 23.38 dB |
+| function, transient, 0.8 V p-p | 22.5 to 24.5 dB | 23.09 to 23.65 dB | ss_3v0_85c, ff_3v6_m40c | 23.38 dB |
+| startup, both supply orders | at most 10 us | 0.11 us | ss_3v0_85c | 0.10 us |
+| startup_output, against 10 mV times the gain | at most 1 dB | 0.033 dB | ss_3v0_m40c | 0.024 dB |
+| pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.188 V (stage 3) | ss_3v0_m40c | 0.300 V |
+| tail_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.193 V (stage 3) | ss_3v0_85c | 0.414 V |
+| switch_overdrive at the output crest | at least 0.15 V | 0.352 V | ss_3v0_85c | 0.392 V |
+| logic_bench, logic_reset (Icarus, RTL) | 0, 0 | | | 0, 0 |
+| offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 1.14 mV |
 
-A partial `signoff run` over the five corners (schematic) gave gains from
-22.60 dB (ss_3v0_85c) to 24.28 dB (sf_3v6_m40c), bandwidth of at least
-58.9 MHz, noise of at most 5.97 nV/rtHz, IM3 of at most -53.5 dBc and
-common-mode phase margin of at least 65.9 degrees at the corners it reached.
-The headroom bench, run alone at each of the five corners, meets its rows at
-all of them. The smallest pair margin is
-0.101 V (stage 2 at ss_3v0_m40c), the smallest tail margin 0.191 V (stage 1
-at ss_3v0_85c) and the smallest crest overdrive 0.349 V (ss_3v0_85c).
-Stage 1's margins come from gauge devices held at its node voltages, so they
-stay readable once the stage is extracted, and err low by up to 42 mV.
-The gain over mismatch falls to 22.25 dB at ss_3v0_85c. The testmode
-transient stops with 'timestep too small' before its last reading, and so do
-two of the powerup corners, so test_gain and startup are not measured yet.
+The headroom bench also prints the margin of each stage (project rows
+stage1_pair_margin to stage3_tail_margin), all at least 0.19 V. Stage 1's
+margins come from gauge devices held at its node voltages, so they stay
+readable with the stage extracted. The planted fault replica_body was caught
+by row switch_overdrive in the same run.
+
+Still open, and listed in signoff/pending: the behavioural model and its row
+model_noise, the stretch row sfdr that the model reports, the OpenROAD flow
+of the test logic and its three rows, the datasheet and two planted faults.
+
+The three largest contributors to the offset, from a chain mismatch run on
+the schematics at tt_3v3_27c with the mismatch of one group of devices at a
+time (20 seeds each), are stage 3 (0.76 mV), stage 1's loads (0.55 mV) and
+stage 1's pair (0.51 mV), then stage 2 (0.37 mV) and stage 1's degeneration
+(0.16 mV).
 
 ## Input stage layout
 
@@ -85,25 +94,22 @@ corners). Its row is the stage's input-referred noise at 1 MHz, with its
 bias from hb_bias and hb_stage2 as its load. The rest of the chain is
 budgeted at 3.8 nV/rtHz at the slow hot corner, which leaves 7.0 nV/rtHz
 of the specification's 8 nV/rtHz for the input stage. The table below gives
-the extracted figures (capacitance only).
+the figures of one whole `signoff run signoff/hb_stage1.toml` on the sources
+of this commit (SIGNOFF PASS), extracted with capacitance only.
 
 | Figure | Limit | Result |
 |---|---|---|
 | DRC (kit's KLayout deck) | no errors | none |
 | LVS (Magic and netgen) | match | match |
-| Area | | 3163 um2 (43.4 by 78.4 um with the ring) |
-| Stage noise at 1 MHz, tt_3v3_27c | at most 7.0 nV/rtHz | 4.01 nV/rtHz |
-| Stage noise at 1 MHz, ss_3v0_m40c | at most 7.0 nV/rtHz | 3.67 nV/rtHz |
-| Stage noise at 1 MHz, ss_3v0_85c | at most 7.0 nV/rtHz | 4.71 nV/rtHz |
-| Stage noise at 1 MHz, ff_3v6_m40c | at most 7.0 nV/rtHz | 3.30 nV/rtHz |
-| Stage noise at 1 MHz, sf_3v6_m40c | at most 7.0 nV/rtHz | 3.49 nV/rtHz |
+| Area | | 8501 um2 |
+| Stage noise at 1 MHz, tt_3v3_27c | at most 7.0 nV/rtHz | 3.12 nV/rtHz |
+| Stage noise at 1 MHz, ss_3v0_m40c | at most 7.0 nV/rtHz | 2.87 nV/rtHz |
+| Stage noise at 1 MHz, ss_3v0_85c | at most 7.0 nV/rtHz | 3.64 nV/rtHz |
+| Stage noise at 1 MHz, ff_3v6_m40c | at most 7.0 nV/rtHz | 2.58 nV/rtHz |
+| Stage noise at 1 MHz, sf_3v6_m40c | at most 7.0 nV/rtHz | 2.74 nV/rtHz |
 
-The same bench on the schematic gives 4.18 nV/rtHz at tt_3v3_27c. The
-difference comes from the model, which treats one device of ng = 20
-differently from the twenty single-finger devices that are extracted.
 signoff/hogback.toml simulates the extracted stage in every whole-amplifier
-row. With it, the ac testbench gives 23.42 dB and 66.4 MHz, and the noise
-testbench 4.89 nV/rtHz, at tt_3v3_27c.
+row.
 
 Magic writes rppd without EXTBlock (111/0), which the kit's decks need to
 see a resistor, so layout/extblock.py adds it to the GDS. The planted layout
