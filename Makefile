@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.inc) \
             build/netlist/hb_testctrl.spice
 STDLIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlist layout plot test logic check clean
+.PHONY: all netlist layout plot test logic flow check clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -83,6 +83,9 @@ test:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+flow:
+	$(PYTHON) benches/flow.py
 
 check: netlist layout test logic
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
