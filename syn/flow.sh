@@ -15,10 +15,11 @@ fi
 
 # Fresh run with a private home
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
-mkdir -p "$work/home"
+mkdir -p "$work/home/runtime"
+chmod 700 "$work/home/runtime"
 
 # Every result stays under $work, and two threads are used at most.
-HOME=$work/home make -C "$FLOW_HOME" \
+HOME=$work/home XDG_RUNTIME_DIR=$work/home/runtime make -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/syn/flow.mk" \
     WORK_HOME="$work" \
     NUM_CORES=2 \
