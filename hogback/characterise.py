@@ -98,8 +98,10 @@ class StageBench:
         return instance_line(self.instance, ("vdd", "0", *self.inputs, *self.outputs,
                                              self.controls), self.cell)
 
-    def device(self, quantity):
-        return f"@n.{self.instance}.xm1.nsg13_hv_nmos[{quantity}]"
+    def device(self, quantity, names=("xm1",)):
+        """Sum of a quantity over the devices of the pair's inp side."""
+        return " + ".join(f"@n.{self.instance}.{name.lower()}.nsg13_hv_nmos[{quantity}]"
+                          for name in names)
 
     def difference_in(self):
         return f"v({self.inputs[0]}) - v({self.inputs[1]})"
@@ -166,6 +168,22 @@ def device_geometry(cell, name):
     raise CharacteriseError(f"{path}: no device {name}")
 
 
+def pair_devices(text, cell):
+    """Devices of a cell's netlist with their gate on inp, the fingers of an extracted pair."""
+    names, inside = [], False
+    for line in text.splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", cell]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and len(words) > 5 and words[5] == "sg13_hv_nmos" and words[2] == "inp":
+            names.append(words[0])
+    if not names:
+        raise CharacteriseError(f"{cell}: no device with its gate on inp")
+    return names
+
+
 def rppd_ohm(width_m, length_m, corner, count=1.0):
     """rppd resistance from the sheet, scaled to the corner and its temperature."""
     nominal = RPPD_SHEET_OHM * length_m / width_m + RPPD_HEAD_OHM_M / width_m
@@ -173,16 +191,20 @@ def rppd_ohm(width_m, length_m, corner, count=1.0):
     return nominal * scale / count
 
 
-def deck_header(title, corner, folder):
+def deck_header(title, corner, folder, sources=None):
+    """Title, models, cells and supplies; sources holds signoff's header and netlist."""
     harness = os.path.relpath(HARNESS, folder)
+    if sources:
+        models = "".join(f".include {path}\n" for path in sources)
+    else:
+        models = (f".lib cornerMOShv.lib mos_{corner.mos}\n"
+                  f".lib cornerMOSlv.lib mos_{corner.mos}\n"
+                  f".lib cornerRES.lib   res_{corner.res}\n"
+                  f".lib cornerCAP.lib   cap_{corner.cap}\n"
+                  ".include cells.spice\n")
     return f"""* {title}
 
-.lib cornerMOShv.lib mos_{corner.mos}
-.lib cornerMOSlv.lib mos_{corner.mos}
-.lib cornerRES.lib   res_{corner.res}
-.lib cornerCAP.lib   cap_{corner.cap}
-.include cells.spice
-.include {harness}
+{models}.include {harness}
 .temp {corner.temp_c:g}
 
 vdd   vdd  0    {corner.vdd:g}
@@ -203,15 +225,16 @@ def assembly(first):
     return "\n".join(lines) + "\n"
 
 
-def chain_deck(corner, folder):
+def chain_deck(corner, folder, sources=None, pairs=None):
     """Whole chain from the 100 ohm source: operating point, gains, DC transfer."""
     control = ["set num_threads=1", "", "op"]
     for stage in STAGES:
+        names = (pairs or {}).get(stage.name, ("xm1",))
         probes = {
-            "gm":   stage.device("gm"),
-            "gmb":  stage.device("gmb"),
-            "cgs":  stage.device("cgs"),
-            "ids":  stage.device("ids"),
+            "gm":   stage.device("gm", names),
+            "gmb":  stage.device("gmb", names),
+            "cgs":  stage.device("cgs", names),
+            "ids":  stage.device("ids", names),
             "vinp": f"v({stage.inputs[0]})",
             "vinn": f"v({stage.inputs[1]})",
         }
@@ -236,7 +259,7 @@ def chain_deck(corner, folder):
     control.append("wrdata dc.dat " + " ".join(f"in_{stage.name} out_{stage.name}"
                                                for stage in STAGES))
 
-    return (deck_header(f"chain.sp : stage chain at {corner.name}", corner, folder) + f"""
+    return (deck_header(f"chain.sp : stage chain at {corner.name}", corner, folder, sources) + f"""
 * source, 100 ohm per side about vdd/2
 vcm   cm   0    {corner.vdd / 2:g}
 vd    d    0    dc 0 ac 1
@@ -250,12 +273,12 @@ rsn   sn   an   100 noisy=0
 """ + "\n".join(control) + "\n.endc\n\n.end\n")
 
 
-def noise_deck(corner, folder, index, inputs_v):
+def noise_deck(corner, folder, index, inputs_v, sources=None):
     """One stage and everything after it, driven by ideal sources at its operating point."""
     stage = STAGES[index]
     outp, outn = stage.outputs
     return (deck_header(f"noise_{stage.name}.sp : {stage.name} alone at {corner.name}",
-                        corner, folder) + f"""
+                        corner, folder, sources) + f"""
 * ideal differential source at the operating point
 vinp  {stage.inputs[0]:<4} 0    dc {inputs_v[0]:.6f} ac 1
 vinn  {stage.inputs[1]:<4} 0    dc {inputs_v[1]:.6f}
@@ -267,6 +290,8 @@ noise v({outn}, {outp}) vinp lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}
 setplot noise1
 let noise_v = inoise_spectrum
 print noise_v
+let output_v = onoise_spectrum
+print output_v
 .endc
 
 .end
