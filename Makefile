@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.inc) \
             build/netlist/hb_testctrl.spice
 STDLIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlist layout plot test logic flow check clean
+.PHONY: all netlist layout plot plots test logic flow check clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -73,6 +73,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 
 plot: build/layout/hb_stage1.gds
 	$(PYTHON) scripts/plot_layout.py $< doc/hb_stage1_layout.png
+
+# datasheet plots, from the last whole signoff run of signoff/hogback.toml
+plots:
+	$(PYTHON) scripts/plot_results.py
 
 # ----------------------------------------------------------------------------
 # Tests

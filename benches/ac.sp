@@ -30,6 +30,8 @@ let edge = gain_db - 3
 meas ac bw when gain=edge fall=1
 let bw_mhz = bw / 1e6
 echo "bw_mhz = $&bw_mhz"
+let phase_deg = cph(v(lp) - v(ln)) * 180 / pi
+wrdata ac_sweep.dat gain phase_deg
 .endc
 
 .end

@@ -28,6 +28,12 @@ let vn_nv = inoise_spectrum * 1e9
 echo "vn_nv = $&vn_nv"
 let on_nv = onoise_spectrum * 1e9
 echo "output_nv = $&on_nv"
+
+* spectrum for the datasheet
+noise v(lp, ln) vsp dec 20 100k 100meg
+setplot noise2
+let vn_density = inoise_spectrum
+wrdata noise_sweep.dat vn_density
 .endc
 
 .end
