@@ -99,8 +99,8 @@ column says whether the covering run has been made on the present design.
      - Budget corrected. The allocation program counts each stage's
        input-referred noise referred through the gains ahead of it.
      - Row noise at every corner, met in the whole signoff run (at most
-       4.70 nV/rtHz), and row model_noise, which has not run because the
-       model bench is not built yet.
+       4.70 nV/rtHz), and row model_noise, met there at every corner (at
+       most 0.011 dB).
    * - R9
      - Bounding the degeneration noise 4kT(F - 1)/gm by 4kT F/gm biases F1 low.
      - medium

@@ -1,0 +1,204 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : hogback loop amplifier datasheet
+.. ---------------------------------------------------------------------------
+
+=================================
+Hogback loop amplifier datasheet
+=================================
+
+1 Description
+=============
+
+Hogback is the baseband error amplifier of one channel of a Cartesian-feedback
+transmitter, a hard macro in IHP SG13G2 built from sg13_hv devices. It
+amplifies the loop error by 23.5 dB from a 100 ohm source into a
+double-balanced switch quad, with low input noise first. Three
+source-degenerated NMOS differential stages with rppd loads are DC-coupled,
+with no global feedback. Their degeneration was set by a geometric program
+over the return differences F = 1 + gm Rs (Feedback Linearization of RF Power
+Amplifiers, chapter 2). Stages 1 and 2 are biased from a cascoded
+constant-gm core, stage 3 and the common-mode amplifier from cascoded copies
+of a 50 uA reference. A common-mode loop with a switch-replica reference
+steers part of stage 3's tail. In test mode a tester drives the input
+through an rppd attenuator and reads each stage's output at DC on a
+differential test bus.
+
+Every figure below names the run that made it and whether it is a model,
+schematic or extracted figure. "Whole run" means one whole
+`signoff run signoff/hogback.toml` on the sources of this release, in which
+hb_stage1 was simulated extracted from its layout (capacitance only) and
+every other cell from its schematic. Worst figures are over the five locked
+corners, and typical figures are at tt_3v3_27c.
+
+2 Pins
+======
+
+The macro has the pins below.
+
+=============================  =========  ===========================  ==========================================
+Pin                            Direction  Level                        Function
+=============================  =========  ===========================  ==========================================
+vdd                            supply     3.0 to 3.6 V                 analog supply, level shifters, switches
+vddd                           supply     1.08 to 1.32 V               test logic
+vss                            ground     0 V                          ground and substrate
+inp, inn                       input      vdd/2 common mode            signal from 100 ohm per side
+outp, outn                     output     set by the switch replica    signal to the mixer switch quad
+iref                           input      about 1 V                    50 uA reference current, sunk
+tin                            input      vdd/2 +/- 0.25 V             test stimulus
+busp, busn                     output     rail to rail                 differential test bus, 100 pF a line
+tclk, trst_n, tmode, tsel1:0   input      vddd                         test controls, tclk at most 20 MHz
+=============================  =========  ===========================  ==========================================
+
+trst_n is pulled low inside the macro, so an open pin holds the test logic
+in normal mode.
+
+3 Operating conditions and corners
+==================================
+
+The amplifier is specified for 3.0 to 3.6 V on vdd and -40 to 85 C. It is
+simulated at the five corners below.
+
+===========  =======  =====  =====  ======  ======================================
+Corner       Devices  vdd    vddd   Temp    Reason
+===========  =======  =====  =====  ======  ======================================
+tt_3v3_27c   tt       3.3 V  1.2 V  27 C    typical
+ss_3v0_m40c  ss       3.0 V  1.08 V -40 C   slow and cold
+ss_3v0_85c   ss       3.0 V  1.08 V 85 C    least headroom, highest noise
+ff_3v6_m40c  ff       3.6 V  1.32 V -40 C   highest gm, least common-mode margin
+sf_3v6_m40c  sf       3.6 V  1.08 V -40 C   worst supply pair for the level shifters
+===========  =======  =====  =====  ======  ======================================
+
+4 Electrical characteristics
+============================
+
+The table below gives the rows of the specification from the whole run
+(SIGNOFF PASS, every row met, extracted stage 1). The
+mismatch rows draw 8 fixed seeds a corner, and the offset 30.
+
+======================================  ===================  ==================  ====================  ==================
+Parameter                               Limit                Typical             Worst                 Corner
+======================================  ===================  ==================  ====================  ==================
+Gain, source to load, 1 MHz             22.5 to 24.5 dB      23.47 dB            23.17 to 23.76 dB     ss_3v0_85c, ff
+Gain over mismatch, 40 samples          22.5 to 24.5 dB      sigma 0.068 dB      22.96 to 23.80 dB     ss_3v0_85c, ff
+-3 dB bandwidth                         at least 30 MHz      57.0 MHz            50.4 MHz              ss_3v0_85c
+Input noise density, 1 MHz              at most 8 nV/rtHz    4.01 nV/rtHz        4.70 nV/rtHz          ss_3v0_85c
+IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -54.2 dBc           -51.3 dBc             ss_3v0_m40c
+Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      23.38 dB            23.09 to 23.65 dB     ss_3v0_85c, ff
+Common-mode loop phase margin           at least 55 deg      70.6 deg            64.0 deg              ff_3v6_m40c
+Supply current, reference excluded      at most 5 mA         4.18 mA             (typical only)
+Power-up settling, both orders          at most 10 us        0.10 us             0.11 us               ss_3v0_85c
+Test-mode gain error                    at most 0.3 dB       0.010 dB            0.017 dB              ss_3v0_m40c
+Offset sigma (stretch)                  at most 1.5 mV       1.14 mV             (typical only)
+======================================  ===================  ==================  ====================  ==================
+
+The design margins below are the project's own rows, from the headroom bench
+of the same run (DC input holding the load at +/-0.4 V).
+
+======================================  ===================  ==================  ====================  ==================
+Parameter                               Limit                Typical             Worst                 Corner
+======================================  ===================  ==================  ====================  ==================
+Pair Vds - Vdsat, any stage             at least 0.1 V       0.300 V             0.188 V (stage 3)     ss_3v0_m40c
+Tail Vds - Vdsat, any stage             at least 0.1 V       0.414 V             0.193 V (stage 3)     ss_3v0_85c
+Load switch overdrive at the crest      at least 0.15 V      0.392 V             0.352 V               ss_3v0_85c
+Power-up output against 10 mV x gain    at most 1 dB         0.024 dB            0.033 dB              ss_3v0_m40c
+======================================  ===================  ==================  ====================  ==================
+
+Figures 1 and 2 show the gain, phase and input noise density at the five
+corners (whole run, extracted stage 1).
+
+.. figure:: gain_phase.png
+
+   Figure 1. Gain and phase from the source to the load.
+
+.. figure:: input_noise.png
+
+   Figure 2. Input-referred noise density, source noise excluded.
+
+5 Behavioural model
+===================
+
+The model (hogback/model.py) cascades each stage's closed-loop gain, cubic
+coefficient, pole and output noise, each obtained from its open-loop value
+through its return difference, with the parameters simulated by block benches
+at the same corner. The table below gives its figures from the model bench of
+the whole run. The noise error is the model against the whole amplifier's
+.noise at 1 MHz.
+
+=============  =========  ======================  ==================  ================  =========================  ===================  ===================
+Corner         Gain (dB)  Noise, 1 MHz (nV/rtHz)  Transistors, 1 MHz  Noise error (dB)  Noise 0.1-20 MHz (uV rms)  IM3 0.8 V p-p (dBc)  SFDR 0.2 V p-p (dB)
+=============  =========  ======================  ==================  ================  =========================  ===================  ===================
+tt_3v3_27c     23.47      4.01                    4.01                0.009             17.9                       -55.1                76.8
+ss_3v0_m40c    23.55      3.78                    3.79                0.005             16.9                       -53.3                75.1
+ss_3v0_85c     23.17      4.69                    4.70                0.011             21.0                       -58.4                80.2
+ff_3v6_m40c    23.76      3.32                    3.32                0.006             14.8                       -54.1                75.8
+sf_3v6_m40c    23.69      3.57                    3.57                0.005             16.0                       -53.7                75.4
+=============  =========  ======================  ==================  ================  =========================  ===================  ===================
+
+The model's noise is built from each stage's simulated output noise, so the
+agreement at 1 MHz checks the cascade and its referral to the input rather
+than an independent noise prediction. Its integrated noise treats each
+stage's noise as white behind the stage's own pole, which leaves out flicker
+noise at the low end of the band. The model keeps only the cubic term of
+each stage, so its IM3 at 0.8 V p-p is optimistic by 0.9 to 2.0 dB against
+the transistors. Figure 3 shows the
+model's IM3 against output level with the transistor figures at 0.8 V p-p.
+
+.. figure:: im3.png
+
+   Figure 3. IM3 against output level, model curves and transistor points.
+
+6 Test mode
+===========
+
+The test logic decodes the settings below. Inputs pass two-flop
+synchronisers on tclk, and any change first turns both input switches and
+every tap off for one tclk cycle. The attenuator runs whenever the normal
+input is off, and a weak rppd hold (about 150 kohm a side) keeps the
+amplifier's inputs at vdd/2 during that cycle.
+
+=====  =====  ==================  ========================
+tmode  tsel   Input switch on     Tap on the bus
+=====  =====  ==================  ========================
+0      any    normal              none
+1      00     test (attenuator)   tap0, amplifier input
+1      01     test                tap1, stage 1 output
+1      10     test                tap2, stage 2 output
+1      11     test                tap3, stage 3 output
+=====  =====  ==================  ========================
+
+The tester reads the differential bus at tin = vdd/2 - 0.25 V and
+vdd/2 + 0.25 V for each tap. Differences cancel every offset, each stage gain
+is the ratio of successive tap differences, and the overall gain is tap3
+over tap0. In the whole run this gain differs from the normal-mode gain by
+at most 0.017 dB. Bursts of tclk at 10 MHz were used, and the bus was read
+5 us after each change (9 us for tap0).
+
+The test logic was taken through the kit's stock OpenROAD flow at its slow
+and fast corners with a 5% derate and tclk at 20 MHz. The flow bench of the
+whole run gives no routing or antenna violation, and a worst slack of 0.391 ns at the
+slow corner and 0.121 ns at the fast corner, hold in both cases (setup
+slack is about 39 ns).
+
+7 Power-up
+==========
+
+The amplifier settles within 0.11 us of vdd reaching 90% in either supply
+order, with trst_n left open (whole run). While vddd is absent the level
+shifters hold the normal-mode state, and every flip-flop of the test logic is
+cleared by trst_n. Figure 4 shows both orders at tt_3v3_27c.
+
+.. figure:: powerup.png
+
+   Figure 4. Output common mode and differential output at power-up.
+
+8 Layout
+========
+
+hb_stage1 is drawn (layout/hb_stage1.tcl) and signed off on its own
+(signoff/hb_stage1.toml, SIGNOFF PASS): DRC clean, LVS match, 8501 um2, and
+an input-referred stage noise of 3.12 nV/rtHz typical and 3.64 nV/rtHz at
+ss_3v0_85c (extracted). The other cells are not drawn yet.
+
+.. figure:: hb_stage1_layout.png
+
+   Figure 5. Layout of hb_stage1.

@@ -34,12 +34,13 @@ are off, in the break cycle of every change of test setting.
 ## Results
 
 The figures below come from one whole `signoff run signoff/hogback.toml` on
-the sources of this commit (20 December 2026, SIGNOFF OPEN, 841 s at -j 8).
-hb_stage1 was simulated extracted from its layout (capacitance only) and
-every other cell from its schematic. Each row gives the worst figure over
-the five locked corners, the corner where it falls, and the typical figure
-at tt_3v3_27c. The mismatch rows draw 8 fixed seeds a corner (30 for the
-offset).
+the sources of this commit (20 December 2026, SIGNOFF PASS, 922 s of
+specification checks at -j 8, all three planted faults caught). hb_stage1 was
+simulated extracted from its layout (capacitance only) and every other cell
+from its schematic. Each row gives the worst figure over the five locked
+corners, the corner where it falls, and the typical figure at tt_3v3_27c.
+The mismatch rows draw 8 fixed seeds a corner (30 for the offset). The
+datasheet (doc/datasheet.rst) gives the same figures with plots.
 
 | Row | Limit | Worst | at | tt_3v3_27c |
 |---|---|---|---|---|
@@ -58,18 +59,35 @@ offset).
 | pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.188 V (stage 3) | ss_3v0_m40c | 0.300 V |
 | tail_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.193 V (stage 3) | ss_3v0_85c | 0.414 V |
 | switch_overdrive at the output crest | at least 0.15 V | 0.352 V | ss_3v0_85c | 0.392 V |
+| model_noise, model against transistors, 1 MHz | at most 1 dB | 0.011 dB | ss_3v0_85c | 0.009 dB |
 | logic_bench, logic_reset (Icarus, RTL) | 0, 0 | | | 0, 0 |
+| flow_routed, routing and antenna violations | 0 | | | 0 |
+| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | | | 0.391 ns, 0.121 ns |
 | offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 1.14 mV |
+| sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 75.1 dB | ss_3v0_m40c | 76.8 dB |
 
 The headroom bench also prints the margin of each stage (project rows
 stage1_pair_margin to stage3_tail_margin), all at least 0.19 V. Stage 1's
 margins come from gauge devices held at its node voltages, so they stay
-readable with the stage extracted. The planted fault replica_body was caught
-by row switch_overdrive in the same run.
+readable with the stage extracted.
 
-Still open, and listed in signoff/pending: the behavioural model and its row
-model_noise, the stretch row sfdr that the model reports, the OpenROAD flow
-of the test logic and its three rows, the datasheet and two planted faults.
+The model figures are from the model bench (model, parameters from block
+benches at each corner), the flow figures from the stock OpenROAD flow at
+its slow and fast corners, and the rest from the transistors. signoff/pending
+is empty.
+
+Three planted faults are patches that signoff applies to a copy, each of
+which says in its first lines that it is a deliberate test bug. All three
+were caught in the run above.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| replica_body | body of hb_cmfb's switch replica tied to its source | row switch_overdrive |
+| stage1_rs_length | hb_stage1's degeneration at stage 2's length, schematic and layout (model gain 23.47 to 22.02 dB at tt_3v3_27c) | row gain |
+| no_break_cycle | break-before-make term of hb_testctrl removed | row logic_bench |
+
+The layout fault mirror_column_short of signoff/hb_stage1.toml is caught by
+LVS.
 
 The three largest contributors to the offset, from a chain mismatch run on
 the schematics at tt_3v3_27c with the mismatch of one group of devices at a
@@ -121,6 +139,8 @@ mirror unconnected, and LVS catches it.
     make            # netlists, then the whole amplifier at tt_3v3_27c
     make layout     # hb_stage1 in build/layout/hb_stage1.gds
     make plot       # doc/hb_stage1_layout.png from that GDS
+    make flow       # hb_testctrl through the stock OpenROAD flow
+    make plots      # datasheet plots from the last whole signoff run
     make check      # everything from source, tests, and signoff run
 
 `make` prints gain, bandwidth, noise and supply current at the typical corner
@@ -139,7 +159,9 @@ fails on SIGNOFF FAIL.
 | Magic | layout of hb_stage1 with the kit's device generators |
 | KLayout (Python module) | EXTBlock on the GDS, layout plot |
 | Yosys, Icarus Verilog | synthesis and bench of the test logic |
-| Python 3 with numpy, scipy and pytest | allocation, characterisation, test procedure, measurements |
+| OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME | place and route of the test logic at the slow and fast corners |
+| Python 3 with numpy, scipy and pytest | allocation, characterisation, model, test procedure, measurements |
+| matplotlib | datasheet plots |
 | signoff | the project's sign-off command |
 
 signoff judges every row of signoff/hogback.limits.toml at the five locked
@@ -154,9 +176,9 @@ is printed at the end of `make check`.
 | xschem/ | leaf cells, one schematic each |
 | spice/ | hogback.spice, the hand-written top level |
 | layout/ | Magic script of hb_stage1 and its GDS fix-up |
-| rtl/, tb/, syn/ | test logic, its bench and its synthesis script |
+| rtl/, tb/, syn/ | test logic, its bench, its synthesis script and its flow script |
 | benches/ | ngspice testbenches, block benches and bench scripts |
-| hogback/ | allocation program, characterisation, test procedure, measurements |
-| scripts/ | mapped Verilog to SPICE, layout plot |
-| doc/ | allocation record, design review, design failures, layout plot |
+| hogback/ | allocation program, characterisation, model, test procedure, measurements |
+| scripts/ | mapped Verilog to SPICE, layout and datasheet plots |
+| doc/ | datasheet and its plots, allocation record, design review, design failures |
 | signoff/ | sign-off configuration, locked limits, pending list |
