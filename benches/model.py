@@ -17,6 +17,7 @@ from hogback.model import Cascade, ModelError, report           # noqa: E402
 from hogback.model import stage_from_record                     # noqa: E402
 
 TOPLEVEL = ROOT / "spice" / "hogback.spice"
+NOISE_BENCH = ROOT / "benches" / "noise.sp"
 ENVIRONMENT = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER",
                "SIGNOFF_PROCESS", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_VDD", "SIGNOFF_TEMP",
                "SIGNOFF_VDDD")
@@ -65,28 +66,16 @@ print gain
 
 
 def whole_deck(corner, sources):
-    """The whole amplifier's .noise from the source to the load."""
+    """The whole amplifier's .noise from the source to the load, on the noise bench's circuit."""
     includes = "".join(f".include {path}\n" for path in (*sources, TOPLEVEL, blocks.HARNESS))
+    bench = NOISE_BENCH.read_text()
+    if ".control" not in bench:
+        raise blocks.CharacteriseError(f"{NOISE_BENCH}: no .control section")
+    circuit = [line for line in bench[:bench.index(".control")].splitlines()[1:]
+               if not line.lower().startswith(".include")]
     return f"""* whole.sp : whole-amplifier input noise at {corner.name}
 
-{includes}
-vdd   vdd  0 {corner.vdd:g}
-vddd  vddd 0 {os.environ["SIGNOFF_VDDD"]}
-vref  vref 0 {corner.vdd:g}
-iref  vref iref 50u
-
-vcm   cm   0 {corner.vdd / 2:g}
-vsp   sp   cm dc 0 ac 1
-rsp   sp   inp 100 noisy=0
-rsn   cm   inn 100 noisy=0
-
-xdut  vdd vddd 0 inp inn outp outn iref tin busp busn tclk trst_n tmode tsel1 tsel0 hogback
-xload vdd 0 outp outn lp ln hb_quad
-xpins 0 tclk trst_n tmode tsel1 tsel0 hb_pins_normal
-rtin  tin cm 1k
-cbp   busp 0 100p
-cbn   busn 0 100p
-
+{includes}""" + "\n".join(circuit) + f"""
 .control
 set num_threads=1
 noise v(lp, ln) vsp lin 1 {blocks.NOISE_FREQUENCY:g} {blocks.NOISE_FREQUENCY:g}
