@@ -16,7 +16,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.inc) \
             build/netlist/hb_testctrl.spice
 STDLIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlist layout plot plots test logic flow check clean
+.PHONY: all netlist layout plot plots test logic flow check crossed clean
 .DELETE_ON_ERROR:
 
 # ----------------------------------------------------------------------------
@@ -94,6 +94,28 @@ flow:
 check: netlist layout test logic
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ----------------------------------------------------------------------------
+# Every transistor bench once at each corner of sweeps/crossed.toml, eight at
+# a time, each in its own folder, and the gain over its 8 mismatch samples.
+# The rows go to build/crossed/rows.txt.
+
+CROSSED         := ss_3v0_m40c_bcs ss_3v6_m40c ss_3v0_85c_bcs ff_3v0_85c ff_3v0_85c_wcs \
+                   ff_3v6_m40c_wcs fs_3v0_m40c sf_3v0_85c tt_3v3_27c_wcs tt_3v3_27c_bcs
+CROSSED_BENCHES := testmode im3 powerup function headroom supply noise model ac cmloop
+
+crossed: netlist layout
+	rm -rf build/crossed && mkdir -p build/crossed
+	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do echo $$corner $$bench; done; done | \
+	  xargs -P 8 -n 2 sh -c 'case $$1 in ac) samples="";; *) samples="--samples 0";; esac; \
+	    signoff sim sweeps/crossed.toml $$1 --corner $$0 $$samples \
+	      --out build/crossed/$$0.$$1 > build/crossed/$$0.$$1.txt 2>&1; \
+	    grep -q "^row" build/crossed/$$0.$$1.txt || echo "$$0 $$1" >> build/crossed/no_rows.txt'
+	cat build/crossed/*.txt | grep '^row' | sort > build/crossed/rows.txt
+	! cat build/crossed/no_rows.txt 2>/dev/null | sed 's/^/no rows: /' | grep .
+	! grep -v ', met ' build/crossed/rows.txt
 
 clean:
 	rm -rf build

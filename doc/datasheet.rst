@@ -58,15 +58,36 @@ in normal mode.
 The amplifier is specified for 3.0 to 3.6 V on vdd and -40 to 85 C. It is
 simulated at the five corners below.
 
-===========  =======  =====  =====  ======  ======================================
-Corner       Devices  vdd    vddd   Temp    Reason
-===========  =======  =====  =====  ======  ======================================
-tt_3v3_27c   tt       3.3 V  1.2 V  27 C    typical
-ss_3v0_m40c  ss       3.0 V  1.08 V -40 C   slow and cold
-ss_3v0_85c   ss       3.0 V  1.08 V 85 C    least headroom, highest noise
-ff_3v6_m40c  ff       3.6 V  1.32 V -40 C   highest gm, least common-mode margin
-sf_3v6_m40c  sf       3.6 V  1.08 V -40 C   worst supply pair for the level shifters
-===========  =======  =====  =====  ======  ======================================
+===========  =======  ========  =====  ======  ======  ======================================
+Corner       Devices  Passives  vdd    vddd    Temp    Reason
+===========  =======  ========  =====  ======  ======  ======================================
+tt_3v3_27c   tt       typical   3.3 V  1.2 V   27 C    typical
+ss_3v0_m40c  ss       wcs       3.0 V  1.08 V  -40 C   slow and cold
+ss_3v0_85c   ss       wcs       3.0 V  1.08 V  85 C    least headroom, highest noise
+ff_3v6_m40c  ff       bcs       3.6 V  1.32 V  -40 C   highest gm, least common-mode margin
+sf_3v6_m40c  sf       typical   3.6 V  1.08 V  -40 C   worst supply pair for the level shifters
+===========  =======  ========  =====  ======  ======  ======================================
+
+The locked corners pair slow devices with high-resistance passives and fast
+devices with low-resistance ones. The ten corners below cross them within the
+same ranges. They are run outside CI by `make crossed` (sweeps/crossed.toml),
+every transistor bench once at each, with the gain also over the 8 mismatch
+samples of its row. Section 4 gives the results.
+
+===============  =======  ========  =====  ======  ======  ==========================================
+Corner           Devices  Passives  vdd    vddd    Temp    Crossing
+===============  =======  ========  =====  ======  ======  ==========================================
+ss_3v0_m40c_bcs  ss       bcs       3.0 V  1.08 V  -40 C   slow and cold, low-resistance passives
+ss_3v6_m40c      ss       wcs       3.6 V  1.32 V  -40 C   slow and cold at the high supply
+ss_3v0_85c_bcs   ss       bcs       3.0 V  1.08 V  85 C    slow and hot, low-resistance passives
+ff_3v0_85c       ff       bcs       3.0 V  1.08 V  85 C    fast and hot at the low supply
+ff_3v0_85c_wcs   ff       wcs       3.0 V  1.08 V  85 C    the same, high-resistance passives
+ff_3v6_m40c_wcs  ff       wcs       3.6 V  1.32 V  -40 C   fast and cold, high-resistance passives
+fs_3v0_m40c      fs       typical   3.0 V  1.32 V  -40 C   fast NMOS, slow PMOS, cold
+sf_3v0_85c       sf       typical   3.0 V  1.08 V  85 C    slow NMOS, fast PMOS, hot
+tt_3v3_27c_wcs   tt       wcs       3.3 V  1.2 V   27 C    typical devices, high-resistance passives
+tt_3v3_27c_bcs   tt       bcs       3.3 V  1.2 V   27 C    typical devices, low-resistance passives
+===============  =======  ========  =====  ======  ======  ==========================================
 
 4 Electrical characteristics
 ============================
@@ -113,6 +134,41 @@ corners (whole run, extracted stage 1).
 .. figure:: input_noise.png
 
    Figure 2. Input-referred noise density, source noise excluded.
+
+Every row also holds at each crossed corner of section 3. The table below
+gives the lowest and highest figure over the ten (make crossed, hb_stage1
+extracted, every other cell schematic).
+
+======================================  ===================  ==========================  ==========================
+Parameter                               Limit                Lowest                      Highest
+======================================  ===================  ==========================  ==========================
+Gain, source to load, 1 MHz             22.5 to 24.5 dB      22.75 dB ss_3v0_85c_bcs     24.14 dB ff_3v6_m40c_wcs
+Gain over mismatch, 8 samples a corner  22.5 to 24.5 dB      22.52 dB ss_3v0_85c_bcs     24.19 dB ff_3v6_m40c_wcs
+Bandwidth, -3 dB                        at least 30 MHz      50.7 MHz ff_3v0_85c_wcs     64.0 MHz ss_3v0_m40c_bcs
+Input noise density, 1 MHz              at most 8 nV/rtHz    3.53 nV/rtHz fs_3v0_m40c    4.51 nV/rtHz sf_3v0_85c
+IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -60.1 dBc ss_3v0_85c_bcs    -50.7 dBc ff_3v6_m40c_wcs
+Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      22.70 dB ss_3v0_85c_bcs     23.99 dB ff_3v6_m40c_wcs
+Common-mode loop phase margin           at least 55 deg      63.6 deg ss_3v0_m40c_bcs    77.8 deg ff_3v0_85c_wcs
+Supply current, reference excluded      (typical only)       3.84 mA ff_3v6_m40c_wcs     4.69 mA ss_3v0_85c_bcs
+Power-up settling, both orders          at most 10 us        0.100 us, nine corners      0.101 us ss_3v0_85c_bcs
+Test-mode gain error                    at most 0.3 dB       0.002 dB sf_3v0_85c         0.023 dB ff_3v6_m40c_wcs
+Pair Vds - Vdsat, any stage             at least 0.1 V       0.162 V ff_3v6_m40c_wcs
+Tail Vds - Vdsat, any stage             at least 0.1 V       0.132 V ss_3v0_85c_bcs
+Load switch overdrive at the crest      at least 0.15 V      0.254 V ss_3v0_85c_bcs
+Model against transistors, noise        at most 1 dB                                     0.018 dB ss_3v0_85c_bcs
+SFDR (stretch, model)                   at least 70 dB       74.0 dB ff_3v6_m40c_wcs
+======================================  ===================  ==========================  ==========================
+
+The crossings widen the gain most. Stage 3 runs from the fixed reference, and
+the constant-gm core holds gm times R of stages 1 and 2 only in part when the
+passives move against the devices, so the gain spreads over 1.39 dB at the
+crossings against 0.59 dB at the locked corners. Stage 1 alone moves by 7%
+(5.40 to 5.78, test-mode readings). The lowest gain over mismatch, 22.525 dB
+at ss_3v0_85c_bcs, is 0.025 dB inside the limit. The smallest margins, the
+stage 3 tail at 0.132 V and the stage 2 pair at 0.162 V, are also at
+crossings. One mismatch sample at ff_3v6_m40c_wcs found no operating point
+until every simulation was given a 1 Tohm shunt from each node
+(Hogback design failures, section 10).
 
 5 Behavioural model
 ===================

@@ -163,3 +163,25 @@ same options at every corner. This is a guard against the simulator, not a
 fix of the circuit, and the cause inside the simulator was not found.
 A lowered pivtol, tried for speed, stopped the run at tt_3v3_27c and was
 taken out.
+
+10 Operating point lost at a crossed corner
+===========================================
+
+At ff_3v6_m40c_wcs (fast devices, 3.6 V, -40 C, high-resistance passives) the
+ac run of mismatch sample 8 found no operating point. Newton reported a
+singular matrix at the divider node of hb_inhold, dynamic gmin stepping, true
+gmin stepping and source stepping failed, and the transient operating point
+ended with every node at NaN after ten minutes (signoff sim ac, 8 samples,
+sweeps/crossed.toml). The other seven samples solved, and the powerup bench
+starts the circuit in 0.1 us at that corner, so the circuit has its operating
+point and Newton did not find it from a zero start.
+
+A nodeset of the whole bias network solved the sample, but a nodeset of the
+five nodes of the constant-gm core alone still failed, so nodesets were not
+kept. Raising the iteration limit to 2000 did not help. A shunt of 1 Tohm from
+every node to ground (rshunt=1e12) solved it by dynamic gmin stepping, to the
+same node voltages as the nodeset within 1e-7 V. Every signoff simulation now
+runs with it. It draws at most 3.6 pA from a node, and at tt_3v3_27c the input
+noise (4.013 nV/rtHz) and the offset sigma (1.14 mV, 30 samples) came out as
+before (signoff sim). This is a guard against the simulator, and the circuit
+is unchanged.

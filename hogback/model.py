@@ -22,7 +22,6 @@ NOISE_BAND        = (0.1e6, 20e6) # Hz, integrated input noise
 TWO_TONES         = (4.9e6, 5.1e6)
 ONE_TONE          = 5e6
 SFDR_LEVEL_PP     = 0.2           # V p-p differential at the load
-IM3_LEVEL_PP      = 0.8
 IM3_LEVELS_PP     = (0.1, 0.2, 0.4, 0.8, 1.0)
 BAND_POINTS       = 2001
 
@@ -183,8 +182,5 @@ def report(cascade):
     ]
     for level in IM3_LEVELS_PP:
         lines.append(f"im3_{round(level * 1000)}mv_dbc = {cascade.im3_dbc(level):.3f}")
-    lines += [
-        f"im3_0v8_dbc = {cascade.im3_dbc(IM3_LEVEL_PP):.3f}",
-        f"sfdr_db = {cascade.sfdr_db():.3f}",
-    ]
+    lines.append(f"sfdr_db = {cascade.sfdr_db():.3f}")
     return lines

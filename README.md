@@ -34,7 +34,7 @@ are off, in the break cycle of every change of test setting.
 ## Results
 
 The figures below come from one whole `signoff run signoff/hogback.toml` on
-the sources of this commit (20 December 2026, SIGNOFF PASS, 922 s of
+the sources of this commit (20 December 2026, SIGNOFF PASS, 730 s of
 specification checks at -j 8, all three planted faults caught). hb_stage1 was
 simulated extracted from its layout (capacitance only) and every other cell
 from its schematic. Each row gives the worst figure over the five locked
@@ -89,6 +89,13 @@ were caught in the run above.
 The layout fault mirror_column_short of signoff/hb_stage1.toml is caught by
 LVS.
 
+Ten crossed corners, which put slow devices against low-resistance passives,
+fast devices hot at the low supply and typical devices against either passive
+corner, are run outside CI by `make crossed` (sweeps/crossed.toml). Every row
+held at all ten, with hb_stage1 extracted. The gain spread widened to 22.75
+to 24.14 dB, and over mismatch its lowest sample was 22.525 dB at
+ss_3v0_85c_bcs. The datasheet gives the figures.
+
 The three largest contributors to the offset, from a chain mismatch run on
 the schematics at tt_3v3_27c with the mismatch of one group of devices at a
 time (20 seeds each), are stage 3 (0.76 mV), stage 1's loads (0.55 mV) and
@@ -141,6 +148,7 @@ mirror unconnected, and LVS catches it.
     make plot       # doc/hb_stage1_layout.png from that GDS
     make flow       # hb_testctrl through the stock OpenROAD flow
     make plots      # datasheet plots from the last whole signoff run
+    make crossed    # every bench at the crossed corners, about 40 min
     make check      # everything from source, tests, and signoff run
 
 `make` prints gain, bandwidth, noise and supply current at the typical corner
@@ -182,3 +190,4 @@ is printed at the end of `make check`.
 | scripts/ | mapped Verilog to SPICE, layout and datasheet plots |
 | doc/ | datasheet and its plots, allocation record, design review, design failures |
 | signoff/ | sign-off configuration, locked limits, pending list |
+| sweeps/ | configuration of the crossed corners, outside CI |
