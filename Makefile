@@ -102,11 +102,11 @@ check: netlist layout test logic
 # a time, each in its own folder, and the gain over its 8 mismatch samples.
 # The rows go to build/crossed/rows.txt.
 
-CROSSED         := ss_3v0_m40c_bcs ss_3v6_m40c ss_3v0_85c_bcs ff_3v0_85c ff_3v0_85c_wcs \
-                   ff_3v6_m40c_wcs fs_3v0_m40c sf_3v0_85c tt_3v3_27c_wcs tt_3v3_27c_bcs
+CROSSED         := $(shell sed -n 's/^name *= *"\([^"]*\)"$$/\1/p' sweeps/crossed.toml)
 CROSSED_BENCHES := testmode im3 powerup function headroom supply noise model ac cmloop
 
 crossed: netlist layout
+	test -n "$(CROSSED)"
 	rm -rf build/crossed && mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do echo $$corner $$bench; done; done | \
 	  xargs -P 8 -n 2 sh -c 'case $$1 in ac) samples="";; *) samples="--samples 0";; esac; \
