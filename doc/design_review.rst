@@ -35,7 +35,9 @@ column says whether the covering run has been made on the present design.
      - Rows gain, gain_mismatch and function at every corner, the allocation
        test where the spread bound changes the answer, and row startup. All
        met in the whole signoff run with hb_stage1 extracted (gain 23.17 to
-       23.76 dB, mismatch samples 22.96 to 23.80 dB).
+       23.76 dB, mismatch samples 22.96 to 23.80 dB). Outside CI, make
+       crossed ran the same rows at ten crossed corners, all met (gain 22.75
+       to 24.14 dB, lowest mismatch sample 22.525 dB at ss_3v0_85c_bcs).
    * - R2
      - A reference of vdd less a fixed rppd drop leaves an on switch of the
        quad almost cut off at the output crest at ff_3v6_m40c.
