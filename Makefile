@@ -63,7 +63,7 @@ layout: build/layout/hb_stage1.gds
 
 # Magic drops to its prompt when a script fails and exits with 0 at the end
 # of its input, so stdin is closed and the GDS must be a new one
-build/layout/%.gds: layout/%.tcl layout/extblock.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	@mkdir -p build/layout
 	rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
