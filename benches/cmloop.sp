@@ -14,7 +14,7 @@ rsp   cm   inp 100 noisy=0
 rsn   cm   inn 100 noisy=0
 
 * signal path of the macro with the loop opened at vctl
-xbias vdd 0 iref ib1 ib2 ib3 ibcm ibf          hb_bias
+xbias vdd 0 iref ib1 ib2 ib3 ibcm ibf bgo bgo  hb_bias
 xs1   vdd 0 inp inn s1n s1p ib1                hb_stage1
 xs2   vdd 0 s1p s1n s2p s2n ib2 ibf            hb_stage2
 xs3   vdd 0 s2p s2n outp outn ib3 vctl_stage   hb_stage3

@@ -12,7 +12,7 @@ vsp   sp   cm dc 0 ac 1
 rsp   sp   inp 100 noisy=0
 rsn   cm   inn 100 noisy=0
 
-xbias vdd 0 iref ib1 ib2 ib3 ibcm ibf hb_bias
+xbias vdd 0 iref ib1 ib2 ib3 ibcm ibf bgo bgo hb_bias
 xdut  vdd 0 inp inn s1p s1n ib1 hb_stage1
 xload vdd 0 s1p s1n s2p s2n ib2 ibf hb_stage2
 

@@ -218,7 +218,7 @@ def instance_line(name, nets, cell):
 
 def assembly(first):
     """Bias, the stages from `first` on, output common-mode loop and switch quad."""
-    lines = [instance_line("xbias", ("vdd", "0", "iref", "ib1", "ib2", "ib3", "ibcm", "ibf"), "hb_bias")]
+    lines = [instance_line("xbias", ("vdd", "0", "iref", "ib1", "ib2", "ib3", "ibcm", "ibf", "bgo", "bgo"), "hb_bias")]
     lines += [stage.line for stage in STAGES[first:]]
     lines += [instance_line("xcmfb", ("vdd", "0", "outp", "outn", "vctl", "ibcm"), "hb_cmfb"),
               instance_line("xload", ("vdd", "0", "outp", "outn", "lp", "ln"), "hb_quad")]

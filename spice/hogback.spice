@@ -8,8 +8,8 @@
 .subckt hogback vdd vddd vss inp inn outp outn iref tin busp busn
 + tclk trst_n tmode tsel1 tsel0
 
-* bias
-xbias   vdd vss iref ib1 ib2 ib3 ibcm ibf                   hb_bias
+* bias, with the bandgap loop closed at bgo (the bgloop bench opens it there)
+xbias   vdd vss iref ib1 ib2 ib3 ibcm ibf bgo bgo           hb_bias
 
 * signal path
 * Stage 1 outputs cross over so that outp is in phase with inp after three

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {hb_bias: reference mirrors and constant-gm core} -400 -300 0 0 0.4 0.4 {}
+T {hb_bias: reference mirrors, constant-gm core and bandgap current} -400 -300 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 -140 0 0 {name=p3 lab=iref}
@@ -13,6 +13,8 @@ C {iopin.sym} -400 -80 0 0 {name=p5 lab=ib2}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=ib3}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=ibcm}
 C {iopin.sym} -400 10 0 0 {name=p8 lab=ibf}
+C {iopin.sym} -400 40 0 0 {name=p9 lab=bgo}
+C {iopin.sym} -400 70 0 0 {name=p10 lab=bgi}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=iref}
@@ -132,14 +134,124 @@ C {lab_pin.sym} 20 1130 0 0 {name=l81 sig_type=std_logic lab=d12}
 C {lab_pin.sym} 20 1100 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {cascode, holds M12 at the Vds of M11 against DIBL} 60 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1320 0 0 {name=M21 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l83 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 1320 0 1 {name=l84 sig_type=std_logic lab=pg1}
-C {lab_pin.sym} 20 1350 0 0 {name=l85 sig_type=std_logic lab=y5}
-C {lab_pin.sym} 20 1320 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {ibf source, half of the reference} 60 1270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 1290 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1320 0 1 {name=l92 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 20 1350 0 0 {name=l93 sig_type=std_logic lab=y5}
+C {lab_pin.sym} 20 1320 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {bandgap OTA tail, 25 uA from the reference} 60 1270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 1320 0 0 {name=M22 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1290 0 0 {name=l87 sig_type=std_logic lab=y5}
-C {lab_pin.sym} 340 1320 0 1 {name=l88 sig_type=std_logic lab=pg2}
-C {lab_pin.sym} 380 1350 0 0 {name=l89 sig_type=std_logic lab=ibf}
-C {lab_pin.sym} 380 1320 0 0 {name=l90 sig_type=std_logic lab=y5}
-T {ibf cascode, own well like M4} 420 1270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 1290 0 0 {name=l95 sig_type=std_logic lab=y5}
+C {lab_pin.sym} 340 1320 0 1 {name=l96 sig_type=std_logic lab=pg2}
+C {lab_pin.sym} 380 1350 0 0 {name=l97 sig_type=std_logic lab=bgt}
+C {lab_pin.sym} 380 1320 0 0 {name=l98 sig_type=std_logic lab=y5}
+T {tail cascode, own well like M4} 420 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1320 0 0 {name=M23 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1290 0 0 {name=l99 sig_type=std_logic lab=bgt}
+C {lab_pin.sym} 700 1320 0 1 {name=l100 sig_type=std_logic lab=bga}
+C {lab_pin.sym} 740 1350 0 0 {name=l101 sig_type=std_logic lab=bgd}
+C {lab_pin.sym} 740 1320 0 0 {name=l102 sig_type=std_logic lab=vdd}
+T {OTA pair, PMOS for the 0.70 to 0.88 V diode level, large for offset} 780 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1320 0 0 {name=M24 l=4u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1290 0 0 {name=l103 sig_type=std_logic lab=bgt}
+C {lab_pin.sym} 1060 1320 0 1 {name=l104 sig_type=std_logic lab=bgb}
+C {lab_pin.sym} 1100 1350 0 0 {name=l105 sig_type=std_logic lab=bgo}
+C {lab_pin.sym} 1100 1320 0 0 {name=l106 sig_type=std_logic lab=vdd}
+T {OTA pair, matched to M23} 1140 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1540 0 0 {name=M25 l=8u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1510 0 0 {name=l107 sig_type=std_logic lab=bgd}
+C {lab_pin.sym} -20 1540 0 1 {name=l108 sig_type=std_logic lab=bgd}
+C {lab_pin.sym} 20 1570 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1540 0 0 {name=l110 sig_type=std_logic lab=vss}
+T {OTA mirror diode, long for offset} 60 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1540 0 0 {name=M26 l=8u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1510 0 0 {name=l111 sig_type=std_logic lab=bgo}
+C {lab_pin.sym} 340 1540 0 1 {name=l112 sig_type=std_logic lab=bgd}
+C {lab_pin.sym} 380 1570 0 0 {name=l113 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 1540 0 0 {name=l114 sig_type=std_logic lab=vss}
+T {OTA mirror output} 420 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 720 1540 0 0 {name=C1 model=cap_cmim w=36.6u l=36.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 720 1510 0 0 {name=l115 sig_type=std_logic lab=bgo}
+C {lab_pin.sym} 720 1570 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {2 pF, dominant pole of the bandgap loop} 780 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1540 0 0 {name=M27 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1510 0 0 {name=l117 sig_type=std_logic lab=bgg}
+C {lab_pin.sym} 1060 1540 0 1 {name=l118 sig_type=std_logic lab=bgi}
+C {lab_pin.sym} 1100 1570 0 0 {name=l119 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 1540 0 0 {name=l120 sig_type=std_logic lab=vss}
+T {second stage, sets the branch gate} 1140 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1760 0 0 {name=M28 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=l121 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 1760 0 1 {name=l122 sig_type=std_logic lab=bgg}
+C {lab_pin.sym} 20 1790 0 0 {name=l123 sig_type=std_logic lab=bgg}
+C {lab_pin.sym} 20 1760 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {branch gate diode} 60 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 1760 0 0 {name=M29 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1730 0 0 {name=l125 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 1760 0 1 {name=l126 sig_type=std_logic lab=bgg}
+C {lab_pin.sym} 380 1790 0 0 {name=l127 sig_type=std_logic lab=bga}
+C {lab_pin.sym} 380 1760 0 0 {name=l128 sig_type=std_logic lab=vdd}
+T {branch A source, about 26.5 uA} 420 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 1760 0 0 {name=M30 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1730 0 0 {name=l129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 700 1760 0 1 {name=l130 sig_type=std_logic lab=bgg}
+C {lab_pin.sym} 740 1790 0 0 {name=l131 sig_type=std_logic lab=bgb}
+C {lab_pin.sym} 740 1760 0 0 {name=l132 sig_type=std_logic lab=vdd}
+T {branch B source, matched to M29} 780 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 1760 0 0 {name=M31 l=4u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1730 0 0 {name=l133 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 1760 0 1 {name=l134 sig_type=std_logic lab=bgg}
+C {lab_pin.sym} 1100 1790 0 0 {name=l135 sig_type=std_logic lab=ibf}
+C {lab_pin.sym} 1100 1760 0 0 {name=l136 sig_type=std_logic lab=vdd}
+T {ibf output, Vbg / R1 for the level of stage 3} 1140 1710 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 0 1980 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=2u l=0.7u m=1}
+C {lab_pin.sym} 20 1950 0 0 {name=l137 sig_type=std_logic lab=bga}
+C {lab_pin.sym} -20 1980 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 2010 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {bandgap diode, one unit} 60 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/pnpMPA.sym} 360 1980 0 0 {name=Q2 model=pnpMPA spiceprefix=X w=2u l=0.7u m=8}
+C {lab_pin.sym} 380 1950 0 0 {name=l140 sig_type=std_logic lab=bgc}
+C {lab_pin.sym} 340 1980 0 1 {name=l141 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2010 0 0 {name=l142 sig_type=std_logic lab=vss}
+T {bandgap diode, eight units} 420 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 1980 0 0 {name=R2 w=1u l=189u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 1950 0 0 {name=l143 sig_type=std_logic lab=bga}
+C {lab_pin.sym} 720 2010 0 0 {name=l144 sig_type=std_logic lab=vss}
+T {R1a 49.2 kohm, Vbe / R1 part} 780 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 1980 0 0 {name=R3 w=1u l=189u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 1950 0 0 {name=l145 sig_type=std_logic lab=bgb}
+C {lab_pin.sym} 1080 2010 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {R1b, matched to R2} 1140 1930 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=R4 w=1u l=23.1u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 2170 0 0 {name=l147 sig_type=std_logic lab=bgb}
+C {lab_pin.sym} 0 2230 0 0 {name=l148 sig_type=std_logic lab=bgc}
+T {R2 6.0 kohm, VT ln 8 / R2 part, sets the zero tc} 60 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 2200 0 0 {name=M32 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 2170 0 0 {name=l149 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 340 2200 0 1 {name=l150 sig_type=std_logic lab=bgg}
+C {lab_pin.sym} 380 2230 0 0 {name=l151 sig_type=std_logic lab=bgs}
+C {lab_pin.sym} 380 2200 0 0 {name=l152 sig_type=std_logic lab=vdd}
+T {start-up sense, a quarter of a branch} 420 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 2200 0 0 {name=M33 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 2170 0 0 {name=l153 sig_type=std_logic lab=bgs}
+C {lab_pin.sym} 700 2200 0 1 {name=l154 sig_type=std_logic lab=bgs}
+C {lab_pin.sym} 740 2230 0 0 {name=l155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 740 2200 0 0 {name=l156 sig_type=std_logic lab=vss}
+T {sense diode} 780 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2200 0 0 {name=M34 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 2170 0 0 {name=l157 sig_type=std_logic lab=bgk}
+C {lab_pin.sym} 1060 2200 0 1 {name=l158 sig_type=std_logic lab=bgs}
+C {lab_pin.sym} 1100 2230 0 0 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1100 2200 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {sense mirror, sinks 6.6 uA once the branches run} 1140 2150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2420 0 0 {name=M35 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2390 0 0 {name=l161 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2420 0 1 {name=l162 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 20 2450 0 0 {name=l163 sig_type=std_logic lab=bgk}
+C {lab_pin.sym} 20 2420 0 0 {name=l164 sig_type=std_logic lab=vdd}
+T {start-up threshold, 3 uA from the reference, trips near 12 uA a branch} 60 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 2420 0 0 {name=M36 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 2390 0 0 {name=l165 sig_type=std_logic lab=bgg}
+C {lab_pin.sym} 340 2420 0 1 {name=l166 sig_type=std_logic lab=bgk}
+C {lab_pin.sym} 380 2450 0 0 {name=l167 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 380 2420 0 0 {name=l168 sig_type=std_logic lab=vss}
+T {start-up kick on the branch gate} 420 2370 0 0 0.2 0.2 {}

@@ -41,10 +41,10 @@ C {sg13g2_pr/rppd.sym} 360 220 0 0 {name=R2 w=2u l=13.62u model=rppd body=vss sp
 C {lab_pin.sym} 360 190 0 0 {name=l15 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 360 250 0 0 {name=l16 sig_type=std_logic lab=outn}
 T {RL2 1.8 kohm} 420 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R0 w=1u l=5.417u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R0 w=2u l=8.415u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 190 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 250 0 0 {name=l18 sig_type=std_logic lab=cm2}
-T {shared 1.47 kohm at a fixed 0.62 mA, sets stage 3 gate} 780 170 0 0 0.2 0.2 {}
+T {shared 1.125 kohm, 0.81 mA at tt, sets stage 3 gate} 780 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M3 l=2u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1060 220 0 1 {name=l20 sig_type=std_logic lab=ib2}
@@ -77,9 +77,9 @@ C {lab_pin.sym} 340 660 0 1 {name=l36 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 380 690 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 660 0 0 {name=l38 sig_type=std_logic lab=vss}
 T {diode for the rest, ibf - 0.4 ib2} 420 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=M7 l=2u w=100u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 720 660 0 0 {name=M7 l=2u w=180u ng=45 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 0 {name=l39 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 700 660 0 1 {name=l40 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} 740 690 0 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 660 0 0 {name=l42 sig_type=std_logic lab=vss}
-T {bleed 25 x M6, so R0 carries 25 ibf whatever the tail} 780 610 0 0 0.2 0.2 {}
+T {bleed 45 x M6, over-cancels ib2 so R0 offsets the load drop of RL2} 780 610 0 0 0.2 0.2 {}
