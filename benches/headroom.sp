@@ -49,6 +49,59 @@ xlong2   gauge_d2 gauge_g2 gauge_s2 0 sg13_hv_nmos w=10u l=3u    ng=1
 xshort3  gauge_d3 gauge_g3 0        0 sg13_hv_nmos w=10u l=0.45u ng=1
 xlong3   gauge_d3 gauge_g3 0        0 sg13_hv_nmos w=10u l=3u    ng=1
 
+* ----------------------------------------------------------------------------
+* Stage 2 and stage 3 gauges
+* ----------------------------------------------------------------------------
+* Each gauge has its device's own W, L and ng, body at vss, so that its
+* saturation voltage is the device's. Keep the sizes equal to the schematic
+* named beside each gauge.
+
+ehold_s1p     held_s1p     0 xdut.s1p      0 1
+ehold_s1n     held_s1n     0 xdut.s1n      0 1
+ehold_s2p     held_s2p     0 xdut.s2p      0 1
+ehold_s2n     held_s2n     0 xdut.s2n      0 1
+ehold_outp    held_outp    0 outp          0 1
+ehold_outn    held_outn    0 outn          0 1
+ehold_ib2     held_ib2     0 xdut.ib2      0 1
+ehold_ib3     held_ib3     0 xdut.ib3      0 1
+ehold_vctl    held_vctl    0 xdut.vctl     0 1
+ehold_s2_sp   held_s2_sp   0 xdut.xs2.sp   0 1
+ehold_s2_sn   held_s2_sn   0 xdut.xs2.sn   0 1
+ehold_s2_tail held_s2_tail 0 xdut.xs2.tail 0 1
+ehold_s3_sp   held_s3_sp   0 xdut.xs3.sp   0 1
+ehold_s3_sn   held_s3_sn   0 xdut.xs3.sn   0 1
+
+xstage2_m1 held_s2p     held_s1p  held_s2_sp 0 sg13_hv_nmos w=200u l=0.9u  ng=20 $ hb_stage2 M1
+xstage2_m2 held_s2n     held_s1n  held_s2_sn 0 sg13_hv_nmos w=200u l=0.9u  ng=20 $ hb_stage2 M2
+xstage2_m3 held_s2_tail held_ib2  0          0 sg13_hv_nmos w=160u l=2u    ng=16 $ hb_stage2 M3
+
+xstage3_m1 held_outp    held_s2p  held_s3_sp 0 sg13_hv_nmos w=160u l=0.45u ng=16 $ hb_stage3 M1
+xstage3_m2 held_outn    held_s2n  held_s3_sn 0 sg13_hv_nmos w=160u l=0.45u ng=16 $ hb_stage3 M2
+xstage3_m3 held_s3_sp   held_ib3  0          0 sg13_hv_nmos w=80u  l=1u    ng=8  $ hb_stage3 M3
+xstage3_m4 held_s3_sn   held_ib3  0          0 sg13_hv_nmos w=80u  l=1u    ng=8  $ hb_stage3 M4
+xstage3_m5 held_s3_sp   held_vctl 0          0 sg13_hv_nmos w=35u  l=1u    ng=4  $ hb_stage3 M5
+xstage3_m6 held_s3_sn   held_vctl 0          0 sg13_hv_nmos w=35u  l=1u    ng=4  $ hb_stage3 M6
+
+* ----------------------------------------------------------------------------
+* Common-mode amplifier gauges
+* ----------------------------------------------------------------------------
+* The PMOS gauges have their bodies at vdd, as in hb_cmfb, because the error
+* pair's sources sit below it and its threshold moves with that.
+
+ehold_cm_pb    held_cm_pb    0 xdut.xcmfb.pb    0 1
+ehold_cm_pt    held_cm_pt    0 xdut.xcmfb.pt    0 1
+ehold_cm_s1    held_cm_s1    0 xdut.xcmfb.s1    0 1
+ehold_cm_s2    held_cm_s2    0 xdut.xcmfb.s2    0 1
+ehold_cm_sense held_cm_sense 0 xdut.xcmfb.sense 0 1
+ehold_cm_vref  held_cm_vref  0 xdut.xcmfb.vref  0 1
+ehold_cm_d1    held_cm_d1    0 xdut.xcmfb.d1    0 1
+
+xcmfb_m6  held_cm_pt held_cm_pb    vdd        vdd sg13_hv_pmos w=16u l=1u ng=2 $ hb_cmfb M6
+xcmfb_m7  held_cm_d1 held_cm_sense held_cm_s1 vdd sg13_hv_pmos w=20u l=1u ng=2 $ hb_cmfb M7
+xcmfb_m8  held_vctl  held_cm_vref  held_cm_s2 vdd sg13_hv_pmos w=20u l=1u ng=2 $ hb_cmfb M8
+xcmfb_m9  held_cm_d1 held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u ng=1 $ hb_cmfb M9
+xcmfb_m10 held_vctl  held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u ng=1 $ hb_cmfb M10
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -83,11 +136,14 @@ save v(lp) v(ln)
 + @n.xshort1.nsg13_hv_nmos[vsat] @n.xlong1.nsg13_hv_nmos[vsat]
 + @n.xshort2.nsg13_hv_nmos[vsat] @n.xlong2.nsg13_hv_nmos[vsat]
 + @n.xshort3.nsg13_hv_nmos[vsat] @n.xlong3.nsg13_hv_nmos[vsat]
-+ @n.xdut.xs2.xm1.nsg13_hv_nmos[vsat] @n.xdut.xs2.xm2.nsg13_hv_nmos[vsat]
-+ @n.xdut.xs2.xm3.nsg13_hv_nmos[vsat]
-+ @n.xdut.xs3.xm1.nsg13_hv_nmos[vsat] @n.xdut.xs3.xm2.nsg13_hv_nmos[vsat]
-+ @n.xdut.xs3.xm3.nsg13_hv_nmos[vsat] @n.xdut.xs3.xm4.nsg13_hv_nmos[vsat]
-+ @n.xdut.xs3.xm5.nsg13_hv_nmos[vsat] @n.xdut.xs3.xm6.nsg13_hv_nmos[vsat]
++ @n.xstage2_m1.nsg13_hv_nmos[vsat] @n.xstage2_m2.nsg13_hv_nmos[vsat]
++ @n.xstage2_m3.nsg13_hv_nmos[vsat]
++ @n.xstage3_m1.nsg13_hv_nmos[vsat] @n.xstage3_m2.nsg13_hv_nmos[vsat]
++ @n.xstage3_m3.nsg13_hv_nmos[vsat] @n.xstage3_m4.nsg13_hv_nmos[vsat]
++ @n.xstage3_m5.nsg13_hv_nmos[vsat] @n.xstage3_m6.nsg13_hv_nmos[vsat]
++ @n.xcmfb_m6.nsg13_hv_pmos[vsat] @n.xcmfb_m7.nsg13_hv_pmos[vsat]
++ @n.xcmfb_m8.nsg13_hv_pmos[vsat]
++ @n.xcmfb_m9.nsg13_hv_nmos[vsat] @n.xcmfb_m10.nsg13_hv_nmos[vsat]
 + @n.xload.xq1.nsg13_hv_nmos[vgt] @n.xload.xq2.nsg13_hv_nmos[vgt]
 dc vsp $trough $stop $step
 
@@ -105,16 +161,23 @@ let stage1_pair_long2  = @n.xlong2.nsg13_hv_nmos[vsat]
 let stage1_tail_short3 = @n.xshort3.nsg13_hv_nmos[vsat]
 let stage1_tail_long3  = @n.xlong3.nsg13_hv_nmos[vsat]
 
-let stage2_pair_xm1 = @n.xdut.xs2.xm1.nsg13_hv_nmos[vsat]
-let stage2_pair_xm2 = @n.xdut.xs2.xm2.nsg13_hv_nmos[vsat]
-let stage2_tail_xm3 = @n.xdut.xs2.xm3.nsg13_hv_nmos[vsat]
+let stage2_pair_m1 = @n.xstage2_m1.nsg13_hv_nmos[vsat]
+let stage2_pair_m2 = @n.xstage2_m2.nsg13_hv_nmos[vsat]
+let stage2_tail_m3 = @n.xstage2_m3.nsg13_hv_nmos[vsat]
 
-let stage3_pair_xm1 = @n.xdut.xs3.xm1.nsg13_hv_nmos[vsat]
-let stage3_pair_xm2 = @n.xdut.xs3.xm2.nsg13_hv_nmos[vsat]
-let stage3_tail_xm3 = @n.xdut.xs3.xm3.nsg13_hv_nmos[vsat]
-let stage3_tail_xm4 = @n.xdut.xs3.xm4.nsg13_hv_nmos[vsat]
-let stage3_tail_xm5 = @n.xdut.xs3.xm5.nsg13_hv_nmos[vsat]
-let stage3_tail_xm6 = @n.xdut.xs3.xm6.nsg13_hv_nmos[vsat]
+let stage3_pair_m1 = @n.xstage3_m1.nsg13_hv_nmos[vsat]
+let stage3_pair_m2 = @n.xstage3_m2.nsg13_hv_nmos[vsat]
+let stage3_tail_m3 = @n.xstage3_m3.nsg13_hv_nmos[vsat]
+let stage3_tail_m4 = @n.xstage3_m4.nsg13_hv_nmos[vsat]
+let stage3_tail_m5 = @n.xstage3_m5.nsg13_hv_nmos[vsat]
+let stage3_tail_m6 = @n.xstage3_m6.nsg13_hv_nmos[vsat]
+
+* The kit's PMOS gives vsat as Vsd - |Vdsat|, the same sense as the NMOS one.
+let cmfb_tail_m6    = @n.xcmfb_m6.nsg13_hv_pmos[vsat]
+let cmfb_pair_m7    = @n.xcmfb_m7.nsg13_hv_pmos[vsat]
+let cmfb_pair_m8    = @n.xcmfb_m8.nsg13_hv_pmos[vsat]
+let cmfb_mirror_m9  = @n.xcmfb_m9.nsg13_hv_nmos[vsat]
+let cmfb_mirror_m10 = @n.xcmfb_m10.nsg13_hv_nmos[vsat]
 
 let switch_xq1 = @n.xload.xq1.nsg13_hv_nmos[vgt]
 let switch_xq2 = @n.xload.xq2.nsg13_hv_nmos[vgt]
@@ -122,9 +185,10 @@ let switch_xq2 = @n.xload.xq2.nsg13_hv_nmos[vgt]
 wrdata headroom.dat held swing
 + stage1_pair_short1 stage1_pair_long1 stage1_pair_short2 stage1_pair_long2
 + stage1_tail_short3 stage1_tail_long3
-+ stage2_pair_xm1 stage2_pair_xm2 stage2_tail_xm3
-+ stage3_pair_xm1 stage3_pair_xm2
-+ stage3_tail_xm3 stage3_tail_xm4 stage3_tail_xm5 stage3_tail_xm6
++ stage2_pair_m1 stage2_pair_m2 stage2_tail_m3
++ stage3_pair_m1 stage3_pair_m2
++ stage3_tail_m3 stage3_tail_m4 stage3_tail_m5 stage3_tail_m6
++ cmfb_tail_m6 cmfb_pair_m7 cmfb_pair_m8 cmfb_mirror_m9 cmfb_mirror_m10
 + switch_xq1 switch_xq2
 .endc
 

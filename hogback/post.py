@@ -17,7 +17,8 @@ POWERUP_INPUT = 0.010
 HOLD_TOLERANCE = 1e-3
 STAGES = ("stage1", "stage2", "stage3")
 ROLES = ("pair", "tail")
-MARGIN_COLUMN = re.compile(r"(stage\d)_(pair|tail)_\w+")
+CMFB_ROLES = ("tail", "pair", "mirror")
+MARGIN_COLUMN = re.compile(r"(stage\d|cmfb)_(pair|tail|mirror)_\w+")
 SWITCH_COLUMN = re.compile(r"switch_\w+")
 
 
@@ -53,7 +54,7 @@ def powerup(folder):
 
 
 def headroom(folder):
-    """Smallest Vds - Vdsat of each stage's pair and tails, and the smallest switch overdrive, over both states."""
+    """Smallest Vds - Vdsat of each group of devices, and the smallest switch overdrive, over both states."""
     path = os.path.join(folder, "headroom.dat")
     columns = measure.read_columns(path)
     for name in ("held", "swing"):
@@ -70,7 +71,9 @@ def headroom(folder):
         raise measure.MeasureError(f"{path}: the load is held at {held[trough]:.4f} and {held[crest]:.4f} V, "
                                    f"not at -{swing[trough]:g} and {swing[crest]:g} V")
 
-    margins = {(stage, role): [] for stage in STAGES for role in ROLES}
+    # PMOS columns arrive as Vsd - |Vdsat|, so every margin has the same sign
+    groups = [(stage, role) for stage in STAGES for role in ROLES] + [("cmfb", role) for role in CMFB_ROLES]
+    margins = {group: [] for group in groups}
     overdrive = []
     for name, values in columns.items():
         match = MARGIN_COLUMN.fullmatch(name)
@@ -80,17 +83,20 @@ def headroom(folder):
             overdrive.append(values.min())
         else:
             raise measure.MeasureError(f"{path}: unknown column {name}")
-    for (stage, role), found in margins.items():
+    for (group, role), found in margins.items():
         if not found:
-            raise measure.MeasureError(f"{path}: no {role} device of {stage}")
+            raise measure.MeasureError(f"{path}: no {role} device of {group}")
     if not overdrive:
         raise measure.MeasureError(f"{path}: no switch of the load")
 
     worst = {key: min(found) for key, found in margins.items()}
-    for (stage, role), value in worst.items():
-        print(f"{stage}_{role}_v = {value:.4f}")
+    for stage in STAGES:
+        for role in ROLES:
+            print(f"{stage}_{role}_v = {worst[stage, role]:.4f}")
     for role in ROLES:
         print(f"{role}_v = {min(worst[stage, role] for stage in STAGES):.4f}")
+    for role in CMFB_ROLES:
+        print(f"cmfb_{role}_v = {worst['cmfb', role]:.4f}")
     print(f"switch_overdrive_v = {min(overdrive):.4f}")
 
 

@@ -197,15 +197,20 @@ HEADROOM = {
     "stage1_pair_long2":  (1.59, 1.74),
     "stage1_tail_short3": (0.423, 0.421),
     "stage1_tail_long3":  (0.394, 0.396),
-    "stage2_pair_xm1":    (0.469, 0.161),
-    "stage2_pair_xm2":    (0.163, 0.469),
-    "stage2_tail_xm3":    (1.043, 1.041),
-    "stage3_pair_xm1":    (0.233, 0.793),
-    "stage3_pair_xm2":    (0.791, 0.235),
-    "stage3_tail_xm3":    (0.749, 0.609),
-    "stage3_tail_xm4":    (0.611, 0.748),
-    "stage3_tail_xm5":    (0.746, 0.606),
-    "stage3_tail_xm6":    (0.605, 0.745),
+    "stage2_pair_m1":     (0.469, 0.161),
+    "stage2_pair_m2":     (0.163, 0.469),
+    "stage2_tail_m3":     (1.043, 1.041),
+    "stage3_pair_m1":     (0.233, 0.793),
+    "stage3_pair_m2":     (0.791, 0.235),
+    "stage3_tail_m3":     (0.749, 0.609),
+    "stage3_tail_m4":     (0.611, 0.748),
+    "stage3_tail_m5":     (0.746, 0.606),
+    "stage3_tail_m6":     (0.605, 0.745),
+    "cmfb_tail_m6":       (0.262, 0.258),
+    "cmfb_pair_m7":       (1.652, 1.214),
+    "cmfb_pair_m8":       (1.197, 1.641),
+    "cmfb_mirror_m9":     (0.694, 0.691),
+    "cmfb_mirror_m10":    (0.412, 0.705),
     "switch_xq1":         (0.838, 0.388),
     "switch_xq2":         (0.389, 0.837),
 }
@@ -213,7 +218,9 @@ HEADROOM_FIGURES = {
     "stage1_pair_v": 1.55, "stage1_tail_v": 0.394,
     "stage2_pair_v": 0.161, "stage2_tail_v": 1.041,
     "stage3_pair_v": 0.233, "stage3_tail_v": 0.605,
-    "pair_v": 0.161, "tail_v": 0.394, "switch_overdrive_v": 0.388,
+    "pair_v": 0.161, "tail_v": 0.394,
+    "cmfb_tail_v": 0.258, "cmfb_pair_v": 1.197, "cmfb_mirror_v": 0.412,
+    "switch_overdrive_v": 0.388,
 }
 
 
@@ -241,12 +248,32 @@ def test_headroom_takes_smallest_of_each_group(tmp_path, crest_first):
 @pytest.mark.parametrize("stage", ["stage1", "stage3"])
 def test_headroom_worst_pair_keeps_its_sign(tmp_path, stage):
     # a device in triode has a negative margin, which must stay negative
-    name = {"stage1": "stage1_pair_long2", "stage3": "stage3_pair_xm2"}[stage]
+    name = {"stage1": "stage1_pair_long2", "stage3": "stage3_pair_m2"}[stage]
     write_headroom(tmp_path, changed(**{name: (1.0, -0.03)}))
     values = figures(post("headroom", tmp_path))
     assert values[f"{stage}_pair_v"] == pytest.approx(-0.03, abs=1e-4)
     assert values["pair_v"] == pytest.approx(-0.03, abs=1e-4)
     assert values["tail_v"] == pytest.approx(0.394, abs=1e-4)
+
+
+def test_headroom_cmfb_tail_keeps_its_sign(tmp_path):
+    write_headroom(tmp_path, changed(cmfb_tail_m6=(-0.272, -0.271)))
+    values = figures(post("headroom", tmp_path))
+    assert values["cmfb_tail_v"] == pytest.approx(-0.272, abs=1e-4)
+    assert values["tail_v"] == pytest.approx(0.394, abs=1e-4)
+
+
+@pytest.mark.parametrize("role, first, second", [
+    ("pair", "cmfb_pair_m7", "cmfb_pair_m8"),
+    ("mirror", "cmfb_mirror_m9", "cmfb_mirror_m10"),
+])
+@pytest.mark.parametrize("smaller_first", [False, True])
+def test_headroom_cmfb_takes_either_device(tmp_path, role, first, second, smaller_first):
+    low, high = (0.31, 0.33), (0.62, 0.64)
+    columns = {first: low, second: high} if smaller_first else {first: high, second: low}
+    write_headroom(tmp_path, changed(**columns))
+    values = figures(post("headroom", tmp_path))
+    assert values[f"cmfb_{role}_v"] == pytest.approx(0.31, abs=1e-4)
 
 
 @pytest.mark.parametrize("held", [(-0.40004, 0.38), (-0.38, 0.39996), (0.4, 0.4), (-0.4, -0.4)])
@@ -259,11 +286,15 @@ def test_headroom_load_off_target_fails(tmp_path, held):
 
 
 @pytest.mark.parametrize("columns, message", [
-    (changed(stage2_tail_xm3=None), "no tail device of stage2"),
+    (changed(stage2_tail_m3=None), "no tail device of stage2"),
+    (changed(cmfb_tail_m6=None), "no tail device of cmfb"),
+    (changed(cmfb_mirror_m9=None, cmfb_mirror_m10=None), "no mirror device of cmfb"),
     (changed(switch_xq1=None, switch_xq2=None), "no switch of the load"),
     (changed(swing=None), "no column swing"),
-    (changed(stage4_pair_xm1=(0.5, 0.5)), "unknown column stage4_pair_xm1"),
-    (changed(stage2_pair_xm1=(0.469, math.nan)), "non-finite values"),
+    (changed(stage4_pair_m1=(0.5, 0.5)), "unknown column stage4_pair_m1"),
+    (changed(stage2_mirror_m4=(0.5, 0.5)), "unknown column stage2_mirror_m4"),
+    (changed(cmfb_load_m5=(0.5, 0.5)), "unknown column cmfb_load_m5"),
+    (changed(stage2_pair_m1=(0.469, math.nan)), "non-finite values"),
 ])
 def test_headroom_incomplete_table_fails(tmp_path, columns, message):
     write_headroom(tmp_path, columns)
@@ -280,7 +311,7 @@ def test_headroom_garbled_file_fails(tmp_path):
     path.write_text("\n".join([lines[0], lines[1], lines[2].rsplit(" ", 1)[0]]) + "\n")
     result = post("headroom", tmp_path)
     assert result.returncode == 1
-    assert "line 3 holds 19 values for 20 names" in result.stderr
+    assert "line 3 holds 24 values for 25 names" in result.stderr
 
 
 def test_headroom_missing_file_fails(tmp_path):
