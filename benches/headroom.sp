@@ -89,18 +89,18 @@ xstage3_m6 held_s3_sn   held_vctl 0          0 sg13_hv_nmos w=35u  l=1u    ng=4 
 * pair's sources sit below it and its threshold moves with that.
 
 ehold_cm_pb    held_cm_pb    0 xdut.xcmfb.pb    0 1
-ehold_cm_pt    held_cm_pt    0 xdut.xcmfb.pt    0 1
 ehold_cm_s1    held_cm_s1    0 xdut.xcmfb.s1    0 1
 ehold_cm_s2    held_cm_s2    0 xdut.xcmfb.s2    0 1
 ehold_cm_sense held_cm_sense 0 xdut.xcmfb.sense 0 1
 ehold_cm_vref  held_cm_vref  0 xdut.xcmfb.vref  0 1
 ehold_cm_d1    held_cm_d1    0 xdut.xcmfb.d1    0 1
 
-xcmfb_m6  held_cm_pt held_cm_pb    vdd        vdd sg13_hv_pmos w=16u l=1u ng=2 $ hb_cmfb M6
-xcmfb_m7  held_cm_d1 held_cm_sense held_cm_s1 vdd sg13_hv_pmos w=20u l=1u ng=2 $ hb_cmfb M7
-xcmfb_m8  held_vctl  held_cm_vref  held_cm_s2 vdd sg13_hv_pmos w=20u l=1u ng=2 $ hb_cmfb M8
-xcmfb_m9  held_cm_d1 held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u ng=1 $ hb_cmfb M9
-xcmfb_m10 held_vctl  held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u ng=1 $ hb_cmfb M10
+xcmfb_m6  held_cm_s1 held_cm_pb    vdd        vdd sg13_hv_pmos w=32u l=1u   ng=4 $ hb_cmfb M6
+xcmfb_m11 held_cm_s2 held_cm_pb    vdd        vdd sg13_hv_pmos w=32u l=1u   ng=4 $ hb_cmfb M11
+xcmfb_m7  held_cm_d1 held_cm_sense held_cm_s1 vdd sg13_hv_pmos w=40u l=0.5u ng=4 $ hb_cmfb M7
+xcmfb_m8  held_vctl  held_cm_vref  held_cm_s2 vdd sg13_hv_pmos w=40u l=0.5u ng=4 $ hb_cmfb M8
+xcmfb_m9  held_cm_d1 held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u   ng=1 $ hb_cmfb M9
+xcmfb_m10 held_vctl  held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u   ng=1 $ hb_cmfb M10
 
 .control
 set num_threads=1
@@ -141,8 +141,8 @@ save v(lp) v(ln)
 + @n.xstage3_m1.nsg13_hv_nmos[vsat] @n.xstage3_m2.nsg13_hv_nmos[vsat]
 + @n.xstage3_m3.nsg13_hv_nmos[vsat] @n.xstage3_m4.nsg13_hv_nmos[vsat]
 + @n.xstage3_m5.nsg13_hv_nmos[vsat] @n.xstage3_m6.nsg13_hv_nmos[vsat]
-+ @n.xcmfb_m6.nsg13_hv_pmos[vsat] @n.xcmfb_m7.nsg13_hv_pmos[vsat]
-+ @n.xcmfb_m8.nsg13_hv_pmos[vsat]
++ @n.xcmfb_m6.nsg13_hv_pmos[vsat] @n.xcmfb_m11.nsg13_hv_pmos[vsat]
++ @n.xcmfb_m7.nsg13_hv_pmos[vsat] @n.xcmfb_m8.nsg13_hv_pmos[vsat]
 + @n.xcmfb_m9.nsg13_hv_nmos[vsat] @n.xcmfb_m10.nsg13_hv_nmos[vsat]
 + @n.xload.xq1.nsg13_hv_nmos[vgt] @n.xload.xq2.nsg13_hv_nmos[vgt]
 dc vsp $trough $stop $step
@@ -174,6 +174,7 @@ let stage3_tail_m6 = @n.xstage3_m6.nsg13_hv_nmos[vsat]
 
 * The kit's PMOS gives vsat as Vsd - |Vdsat|, the same sense as the NMOS one.
 let cmfb_tail_m6    = @n.xcmfb_m6.nsg13_hv_pmos[vsat]
+let cmfb_tail_m11   = @n.xcmfb_m11.nsg13_hv_pmos[vsat]
 let cmfb_pair_m7    = @n.xcmfb_m7.nsg13_hv_pmos[vsat]
 let cmfb_pair_m8    = @n.xcmfb_m8.nsg13_hv_pmos[vsat]
 let cmfb_mirror_m9  = @n.xcmfb_m9.nsg13_hv_nmos[vsat]
@@ -188,7 +189,7 @@ wrdata headroom.dat held swing
 + stage2_pair_m1 stage2_pair_m2 stage2_tail_m3
 + stage3_pair_m1 stage3_pair_m2
 + stage3_tail_m3 stage3_tail_m4 stage3_tail_m5 stage3_tail_m6
-+ cmfb_tail_m6 cmfb_pair_m7 cmfb_pair_m8 cmfb_mirror_m9 cmfb_mirror_m10
++ cmfb_tail_m6 cmfb_tail_m11 cmfb_pair_m7 cmfb_pair_m8 cmfb_mirror_m9 cmfb_mirror_m10
 + switch_xq1 switch_xq2
 .endc
 

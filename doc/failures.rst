@@ -185,3 +185,27 @@ runs with it. It draws at most 3.6 pA from a node, and at tt_3v3_27c the input
 noise (4.013 nV/rtHz) and the offset sigma (1.14 mV, 30 samples) came out as
 before (signoff sim). This is a guard against the simulator, and the circuit
 is unchanged.
+
+11 Common-mode amplifier tail in triode
+=======================================
+
+hb_cmfb fed its PMOS error pair from one 100 uA tail (M6, 16 um / 1 um)
+through 8 kohm to each source, so 50 uA a side dropped 0.4 V below the tail.
+With the pair's Vsg above the sensed level, the tail was left with about
+0.16 V of Vsd against a Vdsat of 0.43 V at tt_3v3_27c. It sat in triode at
+all fifteen corners, with margins from -0.21 V (sf_3v6_m40c) to -0.31 V
+(ff_3v0_85c) (signoff sim, headroom, locked and crossed corners, hb_cmfb
+from its schematic), so its current depended on vdd and on the output level.
+
+The tail is now one 25 uA source per side (M6 and M11, 32 um / 1 um, with
+the diode M5 widened to match), and the degeneration sits between the two
+sources (R4 and R5 in series, 10 kohm each), where it carries no DC. The pair
+went to 40 um / 0.5 um for a lower Vsg. The resistors were sized to hold the
+loop's crossover within 4% of its former value at the five locked corners.
+The tail margin is now 0.28 V at its worst (ss_3v0_85c_bcs) and 0.38 V at
+tt_3v3_27c (signoff sim, headroom, same corners). The common-mode phase
+margin rose by 1.1 to 2.4 degrees, to 66.2 degrees at its worst
+(ff_3v6_m40c) and 72.1 degrees at tt_3v3_27c (signoff sim, cmloop, five
+locked corners, schematic). Gain, bandwidth and input noise at tt_3v3_27c
+and ss_3v0_85c moved by less than 0.001 dB, 0.01 MHz and 0.001 nV/rtHz
+(signoff sim, ac and noise, schematic).

@@ -207,6 +207,7 @@ HEADROOM = {
     "stage3_tail_m5":     (0.746, 0.606),
     "stage3_tail_m6":     (0.605, 0.745),
     "cmfb_tail_m6":       (0.262, 0.258),
+    "cmfb_tail_m11":      (0.265, 0.263),
     "cmfb_pair_m7":       (1.652, 1.214),
     "cmfb_pair_m8":       (1.197, 1.641),
     "cmfb_mirror_m9":     (0.694, 0.691),
@@ -264,6 +265,7 @@ def test_headroom_cmfb_tail_keeps_its_sign(tmp_path):
 
 
 @pytest.mark.parametrize("role, first, second", [
+    ("tail", "cmfb_tail_m6", "cmfb_tail_m11"),
     ("pair", "cmfb_pair_m7", "cmfb_pair_m8"),
     ("mirror", "cmfb_mirror_m9", "cmfb_mirror_m10"),
 ])
@@ -287,7 +289,7 @@ def test_headroom_load_off_target_fails(tmp_path, held):
 
 @pytest.mark.parametrize("columns, message", [
     (changed(stage2_tail_m3=None), "no tail device of stage2"),
-    (changed(cmfb_tail_m6=None), "no tail device of cmfb"),
+    (changed(cmfb_tail_m6=None, cmfb_tail_m11=None), "no tail device of cmfb"),
     (changed(cmfb_mirror_m9=None, cmfb_mirror_m10=None), "no mirror device of cmfb"),
     (changed(switch_xq1=None, switch_xq2=None), "no switch of the load"),
     (changed(swing=None), "no column swing"),
@@ -311,7 +313,7 @@ def test_headroom_garbled_file_fails(tmp_path):
     path.write_text("\n".join([lines[0], lines[1], lines[2].rsplit(" ", 1)[0]]) + "\n")
     result = post("headroom", tmp_path)
     assert result.returncode == 1
-    assert "line 3 holds 24 values for 25 names" in result.stderr
+    assert "line 3 holds 25 values for 26 names" in result.stderr
 
 
 def test_headroom_missing_file_fails(tmp_path):

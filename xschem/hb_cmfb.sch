@@ -55,33 +55,33 @@ C {lab_pin.sym} -20 440 0 1 {name=l24 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 20 470 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {bias for the PMOS tail, 25 uA} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 440 0 0 {name=M5 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 440 0 0 {name=M5 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 410 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 440 0 1 {name=l28 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 380 470 0 0 {name=l29 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 380 440 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {PMOS diode} 420 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=M6 l=1u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {PMOS diode, wide for a tail Vdsat near 0.2 V} 420 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 440 0 0 {name=M6 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 410 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 700 440 0 1 {name=l32 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 740 470 0 0 {name=l33 sig_type=std_logic lab=pt}
+C {lab_pin.sym} 740 470 0 0 {name=l33 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 740 440 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {tail 100 uA} 780 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1080 440 0 0 {name=R4 w=1u l=30.685u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1080 410 0 0 {name=l35 sig_type=std_logic lab=pt}
-C {lab_pin.sym} 1080 470 0 0 {name=l36 sig_type=std_logic lab=s1}
-T {8 kohm degeneration, lowers loop gm for a 20 MHz crossover} 1140 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R5 w=1u l=30.685u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 630 0 0 {name=l37 sig_type=std_logic lab=pt}
+T {tail of side 1, 25 uA, one per source so that no DC crosses the degeneration} 780 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 440 0 0 {name=R4 w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 410 0 0 {name=l35 sig_type=std_logic lab=s1}
+C {lab_pin.sym} 1080 470 0 0 {name=l36 sig_type=std_logic lab=sm}
+T {10 kohm, half of the degeneration between the sources, lowers loop gm for a 14 MHz crossover} 1140 390 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 660 0 0 {name=R5 w=1u l=38.4u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 630 0 0 {name=l37 sig_type=std_logic lab=sm}
 C {lab_pin.sym} 0 690 0 0 {name=l38 sig_type=std_logic lab=s2}
 T {matched to R4} 60 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=M7 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 660 0 0 {name=M7 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 630 0 0 {name=l39 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 340 660 0 1 {name=l40 sig_type=std_logic lab=sense}
 C {lab_pin.sym} 380 690 0 0 {name=l41 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 380 660 0 0 {name=l42 sig_type=std_logic lab=vdd}
-T {error pair, PMOS for input levels up to vdd - 1.4 V} 420 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=M8 l=1u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {error pair, PMOS for input levels up to vdd - 1.4 V, short and wide for a low Vsg under the tails} 420 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 720 660 0 0 {name=M8 l=0.5u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 630 0 0 {name=l43 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 700 660 0 1 {name=l44 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 740 690 0 0 {name=l45 sig_type=std_logic lab=vctl}
@@ -107,3 +107,9 @@ C {sg13g2_pr/cap_cpara.sym} 720 880 0 0 {name=C4 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 720 850 0 0 {name=l57 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 720 910 0 0 {name=l58 sig_type=std_logic lab=vss}
 T {wire to stage 3} 780 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1080 880 0 0 {name=M11 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 850 0 0 {name=l59 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1060 880 0 1 {name=l60 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 1100 910 0 0 {name=l61 sig_type=std_logic lab=s2}
+C {lab_pin.sym} 1100 880 0 0 {name=l62 sig_type=std_logic lab=vdd}
+T {tail of side 2, matched to M6} 1140 830 0 0 0.2 0.2 {}
