@@ -67,9 +67,10 @@ datasheet (doc/datasheet.rst) gives the same figures with plots.
 | sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 75.1 dB | ss_3v0_m40c | 76.8 dB |
 
 The headroom bench also prints the margin of each stage (project rows
-stage1_pair_margin to stage3_tail_margin), all at least 0.19 V. Stage 1's
-margins come from gauge devices held at its node voltages, so they stay
-readable with the stage extracted.
+stage1_pair_margin to stage3_tail_margin), all at least 0.19 V, and of
+hb_cmfb's tails, error pair and mirror (cmfb_tail_margin, cmfb_pair_margin
+and cmfb_mirror_margin). Every margin comes from gauge devices held at the
+node voltages of its device, so it stays readable once the cell is extracted.
 
 The model figures are from the model bench (model, parameters from block
 benches at each corner), the flow figures from the stock OpenROAD flow at
