@@ -16,9 +16,10 @@ double-balanced switch quad, with low input noise first. Three
 source-degenerated NMOS differential stages with rppd loads are DC-coupled,
 with no global feedback. Their degeneration was set by a geometric program
 over the return differences F = 1 + gm Rs (Feedback Linearization of RF Power
-Amplifiers, chapter 2). Stages 1 and 2 are biased from a cascoded
-constant-gm core, stage 3 and the common-mode amplifier from cascoded copies
-of a 50 uA reference. A common-mode loop with a switch-replica reference
+Amplifiers, chapter 2). Stages 1 and 2 are biased from a constant-gm core
+whose NMOS side is cascoded, stage 3 and the common-mode amplifier from
+cascoded copies of a 50 uA reference. A bandgap current generator sets the
+level of stage 3's input through a bleed in stage 2 (section 4.1). A common-mode loop with a switch-replica reference
 steers part of stage 3's tail. In test mode a tester drives the input
 through an rppd attenuator and reads each stage's output at DC on a
 differential test bus.
@@ -93,8 +94,10 @@ tt_3v3_27c_bcs   tt       bcs       3.3 V  1.2 V   27 C    typical devices, low-
 ============================
 
 The table below gives the rows of the specification from the whole run
-(SIGNOFF PASS, every row met, extracted stage 1). The
-mismatch rows draw 8 fixed seeds a corner, and the offset 30.
+(SIGNOFF PASS, every row met, extracted stage 1) on the design before the
+level repair of section 4.1. The mismatch rows draw 8 fixed seeds a corner,
+and the offset 30. The IM3 rows hold 0.8 V p-p of composite differential
+output, 0.4 V p-p a tone.
 
 ======================================  ===================  ==================  ====================  ==================
 Parameter                               Limit                Typical             Worst                 Corner
@@ -170,6 +173,48 @@ crossings. One mismatch sample at ff_3v6_m40c_wcs found no operating point
 until every simulation was given a 1 Tohm shunt from each node
 (Hogback design failures, section 10).
 
+4.1 Stage 3's input level
+-------------------------
+
+Stage 3's input sits below vdd by R0's drop and by the drop of stage 2's
+loads. hb_bias makes ibf from a bandgap current generator, a Banba cell of
+two pnpMPA diodes (1:8) and rppd resistors around an OTA, so ibf is about
+1.23 V over an rppd resistance. Stage 2 sinks 45 (ibf - 0.4 ib2) from R0,
+which over-cancels the constant-gm ib2 by exactly the drop of its loads, so
+the whole drop follows ibf times a ratio of rppd resistors. The table below
+gives the drop, R0's own drop and stage 3's smallest margins at the operating
+point and at the crest and trough of 0.8 V p-p (signoff sim, level and
+headroom benches, schematic, on the sources of this release).
+
+===================  ==========  ==========  =================  =================
+Corner               Whole drop  R0's drop   Stage 3 pair       Stage 3 tail
+===================  ==========  ==========  =================  =================
+tt_3v3_27c           1.341 V     0.907 V     0.284 V            0.556 V
+ss_3v0_m40c          1.313 V     0.961 V     0.211 V            0.259 V
+ss_3v0_85c           1.328 V     0.845 V     0.282 V            0.244 V
+ff_3v6_m40c          1.351 V     0.967 V     0.294 V            0.869 V
+sf_3v6_m40c          1.340 V     0.966 V     0.236 V            0.767 V
+ss_3v0_85c_bcs       1.326 V     0.799 V     0.370 V            0.183 V
+ff_3v6_m40c_wcs      1.346 V     0.996 V     0.175 V            0.901 V
+===================  ==========  ==========  =================  =================
+
+Over the ten crossed corners the whole drop stays within 1.313 to 1.351 V,
+and stage 3's margins are at least 0.175 V (pair) and 0.183 V (tail). These
+figures were taken with stage 3's pair at 0.45 um, before it went to 0.6 um.
+Over 8 mismatch samples the drop has a sigma of 12 mV at tt_3v3_27c, and
+stage 3's pair margin at ff_3v6_m40c_wcs falls to 0.127 V. The generator's
+loop keeps 61.9 to 71.8 degrees of phase margin (bgloop bench, fifteen
+corners).
+
+The changes since the whole run moved these figures, taken one bench at one
+corner by signoff sim on the schematics: gain 23.06 dB and bandwidth
+48.1 MHz at ss_3v0_85c, gain 23.45 dB and 54.2 MHz at tt_3v3_27c, supply
+current 4.46 mA, input noise 4.71 nV/rtHz at ss_3v0_85c, IM3 -51.8 dBc at
+ss_3v0_m40c, common-mode phase margin 65.6 degrees at ff_3v6_m40c, offset
+sigma 1.12 mV (30 samples). Over the fifteen corners the nominal gain spans
+22.63 dB (ss_3v0_85c_bcs) to 24.17 dB (ff_3v6_m40c_wcs), wider than the
+23.0 to 24.0 dB aimed at.
+
 5 Behavioural model
 ===================
 
@@ -193,8 +238,11 @@ sf_3v6_m40c    23.69      3.57                    3.57                0.005     
 The model's noise is built from each stage's simulated output noise, so the
 agreement at 1 MHz checks the cascade and its referral to the input rather
 than an independent noise prediction. Its integrated noise treats each
-stage's noise as white behind the stage's own pole, which leaves out flicker
-noise at the low end of the band. The model keeps only the cubic term of
+stage's 1 MHz density, flicker included, as white up to the stage's own
+pole, so it counts the flicker of 1 MHz over the whole band. Integrated from
+0.1 to 20 MHz it reads 0.86 to 1.08 dB above a transistor .noise integration
+(17.9 against 16.1 uV rms at tt_3v3_27c, model bench against the noise
+bench, schematic). The model keeps only the cubic term of
 each stage, so its IM3 at 0.8 V p-p is optimistic by 0.9 to 2.0 dB against
 the transistors. Figure 3 shows the
 model's IM3 against output level with the transistor figures at 0.8 V p-p.

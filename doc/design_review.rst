@@ -114,7 +114,7 @@ column says whether the covering run has been made on the present design.
      - A configuration of kind analog for the drawn input stage could judge it
        at fewer corners than the amplifier.
      - medium
-     - signoff/hb_stage1.toml includes the locked hb_stage1.limits.toml,
+     - signoff/hb_stage1.toml includes the locked drawn.limits.toml,
        which holds the five corners of the amplifier exactly.
      - signoff's lock check compares both locked files at every run, and
        every whole-amplifier row runs with hb_stage1 extracted. Both
@@ -191,3 +191,196 @@ headroom on the core's PMOS mirror.
      - Characterisation run of the stages (stage currents at every corner)
        and row supply_current, met in the whole signoff run (4.18 mA).
 
+
+3 Review of the built design
+============================
+
+One reviewer read every netlist, bench, measurement script and document of
+the built amplifier and simulated nothing. Its first and last findings were
+then run on a clean checkout. The table gives what each finding led to and
+what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and status
+   * - V1
+     - The bleed that set stage 3's input level, 25 (ibf - 0.4 ib2), was cut
+       off where the constant-gm ib2 rose (0.005 uA at ss_3v0_85c_bcs), and
+       stage 3's tail margin fell to 0.132 V.
+     - medium
+     - ibf comes from a bandgap current generator and the bleed over-cancels
+       ib2, so the whole drop from vdd to stage 3's input follows a bandgap
+       voltage times a ratio of rppd resistors (section 4 below, and the
+       design failures record, section 12).
+     - Rows level_drop and bias_loop_margin, and the headroom rows with
+       stage 3's at least 0.15 V. The level and headroom benches ran at all
+       fifteen corners by signoff sim (drop 1.313 to 1.351 V, stage 3
+       margins at least 0.175 V). make crossed was not run on this design.
+   * - V2
+     - hb_cmfb's 100 uA PMOS tail had about 0.3 V of Vds and no bench gauged
+       it.
+     - medium
+     - Gauges and rows cmfb_tail_margin, cmfb_pair_margin and
+       cmfb_mirror_margin. The tail was in triode at every corner, so it was
+       split into one source a side with the degeneration between them
+       (design failures record, section 11).
+     - The three rows, at least 0.28 V at fifteen corners (signoff sim,
+       headroom, schematic).
+   * - V3
+     - The kit draws one L mismatch per instance, so an extracted stage of
+       many devices averages it while a schematic stage does not.
+     - medium
+     - Open until stages 2 and 3 are drawn and extracted like stage 1. The
+       datasheet quotes the mismatch sigma of the present split.
+     - gain_mismatch and offset_sigma with every stage extracted, not yet
+       run.
+   * - V4
+     - Stage 3's pair at L = 0.45 um carried 0.76 mV of the 1.14 mV offset.
+     - low
+     - The pair is 214 um / 0.6 um. L = 0.9 um took the offset sigma from
+       1.31 to 1.10 mV but the bandwidth at ss_3v0_85c to 43.3 MHz, while
+       0.6 um gives 1.12 mV and 48.1 MHz (signoff sim, offset at
+       tt_3v3_27c with 30 samples and ac at ss_3v0_85c, schematic).
+     - Rows offset_sigma and bandwidth.
+   * - V5
+     - The documents called the core cascoded while only its NMOS side is.
+     - low
+     - The README and datasheet describe the core as built.
+     - Reading.
+   * - V6
+     - startup_output compared (10 mV + offset) times the gain with 10 mV
+       times the gain, so a 1 sigma offset alone gave 0.94 dB.
+     - low
+     - Measured so that the amplifier's offset cancels.
+     - Row startup_output.
+   * - V7
+     - The model carries each stage's 1 MHz density, flicker included, flat
+       to 20 MHz, so its integrated noise reads about 1 dB high.
+     - low
+     - The datasheet says so. A flicker term per stage waits for the model's
+       next revision.
+     - Model bench, integrated noise printed.
+
+4 Review of the bandgap current generator
+=========================================
+
+The level repair changed the bias architecture, so its plan went to one
+reviewer who had only the specification and that plan. The reviewer built
+the generator alone on the kit and reported the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and status
+   * - G1
+     - Below about 0.3 V both OTA inputs sit on equal resistors, so the
+       OTA's own offset picks the state. An offset of -3 mV settled at
+       7.2 uA a branch instead of 28.3 uA at tt, and one mismatch sample at
+       10.4 uA, where the bleed is cut off and stage 3's input rises by
+       0.39 V.
+     - high
+     - A start-up senses a quarter of the branch current against 3 uA from
+       the reference and pulls the branch gate down while a branch carries
+       less than about 12 uA.
+     - Row startup at the five corners in the whole signoff run. The
+       powerup bench runs without mismatch, so the low state under offset
+       is covered by the start-up's threshold and not by a sample.
+   * - G2
+     - With 150 fF on the OTA output the loop had 4.6 degrees of margin at
+       tt and none at ff, 3.6 V, -40 C.
+     - high
+     - 2 pF of cmim on the OTA output.
+     - Row bias_loop_margin (at least 60 degrees). 61.9 to 71.8 degrees at
+       fifteen corners (signoff sim, bgloop, schematic).
+   * - G3
+     - The OTA's offset (4.1 mV sigma, mostly its 4 um / 2 um load) gave the
+       level drop a 47 mV sigma against a window 16 mV wide.
+     - high
+     - Pair 40 um / 4 um, load 16 um / 8 um, branch sources 16 um / 4 um.
+     - 12 mV sigma at tt_3v3_27c (signoff sim, level, 8 samples). Over 8
+       samples stage 3's pair margin at ff_3v6_m40c_wcs reached 0.127 V
+       (headroom, schematic), under the 0.15 V aim.
+   * - G4
+     - A 10% row on the level drop is much wider than the window that
+       stage 3 needs.
+     - medium
+     - The level row keeps the 10% bound, and stage 3's margin rows (at
+       least 0.15 V) hold the window itself at every corner.
+     - Rows level_drop, stage3_pair_margin and stage3_tail_margin.
+   * - G5
+     - The plan's nominal drop was 4 mV above the window.
+     - low
+     - R0 and the generator's resistors were set from the simulated
+       currents (1.341 V at tt_3v3_27c).
+     - Level bench at fifteen corners.
+
+5 Review of the drawn-macro plan
+================================
+
+One reviewer read the specification and the plan for the drawn macro and
+worked its cases by hand. The findings below stay open where the macro is
+not yet assembled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and status
+   * - M1
+     - The level repair was first judged by currents within 30%, which
+       still moves stage 3's level by 0.28 V.
+     - high
+     - The whole drop is held (finding V1).
+     - As V1.
+   * - M2
+     - The headroom bench read stages 2 and 3 by instance name, which
+       extraction renumbers, and replica_body patches only a schematic.
+     - medium
+     - Gauge devices for stages 2 and 3 and hb_cmfb at each device's own
+       size. The replica fault's layout patch waits for hb_cmfb's layout
+       (listed in signoff/pending).
+     - Headroom rows, equal to the instance reads within 1e-11 V at
+       tt_3v3_27c and ss_3v0_85c (signoff sim, schematic).
+   * - M3
+     - make check ran configurations one after another.
+     - medium
+     - Cell configurations run side by side beside signoff/hogback.toml.
+     - The CI time of the clean-clone run.
+   * - M4
+     - DC leaf rows cannot move with a capacitance-only extraction, and
+       input wire resistance is not extracted.
+     - medium
+     - Open: each drawn cell's row is a figure capacitance can move, and
+       the assembly script is not written yet.
+     - Leaf rows as cells are drawn, the assembly's own stop.
+   * - M5
+     - The flow places the logic's pins itself.
+     - medium
+     - Open, with the macro's assembly.
+     - Macro lvs after a logic change.
+   * - M6
+     - Tap enables crossed the signal path with the logic south.
+     - low
+     - Open, with the macro's floorplan.
+     - Macro layout.
+   * - M7
+     - hb_stage1.limits.toml stayed locked while the corner file changed.
+     - low
+     - signoff/hb_stage1.toml includes signoff/drawn.limits.toml, and the
+       old file is gone.
+     - signoff's lock check, passed.

@@ -9,10 +9,12 @@ Three source-degenerated NMOS differential stages with rppd loads are
 DC-coupled, with no global feedback. Each stage's degeneration sets its
 return difference, and the three are chosen by a geometric program
 (hogback/allocation.py, record in doc/allocation.rst). Stages 1 and 2 are
-biased from a cascoded constant-gm core, so their gm follows 1/R of its rppd
-resistor over process and temperature. Stage 3 and the common-mode amplifier
-take cascoded copies of a 50 uA reference, and a fixed copy sets the level of
-stage 3's input through a bleed in stage 2.
+biased from a constant-gm core (NMOS side cascoded), so their gm follows 1/R
+of its rppd resistor over process and temperature. Stage 3 and the
+common-mode amplifier take cascoded copies of a 50 uA reference. A bandgap
+current generator in hb_bias (pnpMPA diodes, rppd resistors) feeds a bleed in
+stage 2 that cancels the drop of stage 2's loads, so stage 3's input sits a
+bandgap voltage times a ratio of rppd resistors below vdd.
 A common-mode loop with a switch-replica reference steers part of stage 3's
 tail. In test mode a production tester drives the input through an rppd
 attenuator and reads each stage's output at DC on a differential test bus.
@@ -25,7 +27,7 @@ are off, in the break cycle of every change of test setting.
  tin -> [hb_atten] -> [hb_inswitch]             |             |    | vctl
                  tap0            tap1          tap2          tap3 [hb_cmfb]
                   '---------------+-------------+-------------+--> busp/busn
- iref -> [hb_bias] -> ib1, ib2 (constant-gm core), ib3, ibcm, ibf (reference copies)
+ iref -> [hb_bias] -> ib1, ib2 (constant-gm core), ib3, ibcm (reference copies), ibf (bandgap)
  tclk trst_n tmode tsel[1:0] -> [hb_testctrl] -> 6 x level shifter -> switch enables
  vddd -> [hb_supplyok] -> vddd_ok -> every level shifter; trst_n -> [hb_pulldown]
  ap/an -> [hb_inhold] (about 150 kohm to vdd/2 each)
