@@ -6,7 +6,7 @@
 .param t_vdd=0.1u t_vddd=15u
 
 * supplies: the ramps serve the transients, which start from zero (uic),
-* and the DC values the operating point of the closing gain measurement
+* and the DC values the closing operating points
 vdd   vdd  0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
 vddd  vddd 0 dc {vddd} pwl(0 0 {t_vddd} 0 {t_vddd+1u} {vddd})
 vref  vref 0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
@@ -46,6 +46,13 @@ wrdata powerup_vddd_first.dat v(vdd) vcm vod
 ac lin 1 100k 100k
 let normal_gain_db = db(v(lp) - v(ln))
 echo "normal_gain_db = $&normal_gain_db"
+
+* output at zero input, which holds the same offset as the settled output
+alter vsp dc=0
+alter vsn dc=0
+op
+let zero_input_vod = v(lp) - v(ln)
+echo "zero_input_vod = $&zero_input_vod"
 .endc
 
 .end

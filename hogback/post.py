@@ -37,8 +37,10 @@ def im3(folder):
 
 
 def powerup(folder):
-    """Worse settling of the two supply orders, and the settled output against the gain."""
-    gain = measure.log_figure(os.path.join(folder, "run.log"), "normal_gain_db")
+    """Worse settling of the two supply orders, and the settled output step against the gain."""
+    log = os.path.join(folder, "run.log")
+    gain = measure.log_figure(log, "normal_gain_db")
+    zero_input = measure.log_figure(log, "zero_input_vod")
     expected = POWERUP_INPUT * 10 ** (gain / 20)
     settle, error = [], []
     for order in ("vdd_first", "vddd_first"):
@@ -46,8 +48,12 @@ def powerup(folder):
         start = measure.crossing(time, vdd, 0.9 * vdd[-1])
         settle.append(max(measure.settle_time(time, vcm, vcm[-1], POWERUP_BAND, start),
                           measure.settle_time(time, vod, vod[-1], POWERUP_BAND, start)))
-        error.append(abs(20 * math.log10(max(abs(vod[-1]), 1e-9) / expected)))
         print(f"settle_{order}_us = {settle[-1] * 1e6:.3f}")
+
+        # The offset shows in both outputs and cancels in the step. A step of the
+        # wrong sign (a reversed latch) is clamped far outside any limit.
+        step = (vod[-1] - zero_input) / expected
+        error.append(abs(20 * math.log10(max(step, 1e-9))))
     print(f"settle_us = {max(settle) * 1e6:.3f}")
     print(f"output_error_db = {max(error):.3f}")
 

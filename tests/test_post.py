@@ -22,6 +22,7 @@ GAIN   = 15.0
 
 NORMAL_GAIN_DB = 23.84
 EXPECTED_V     = 0.010 * 10 ** (NORMAL_GAIN_DB / 20)
+ZERO_INPUT_V   = -0.0217
 
 
 def post(bench, folder):
@@ -112,23 +113,32 @@ def test_im3_short_run_fails(tmp_path):
 # Power-up
 # -----------------------------------------------------------------------------
 
-def write_powerup(folder, order, vdd_delay, vcm_in, vod_in, error_db):
+def write_powerup(folder, order, vdd_delay, vcm_in, vod_in, error_db, zero_input=0.0, step=None):
     """30 us on a 20 ns grid: vdd ramps over 1 us after vdd_delay, outputs step into band."""
+    step = 10 ** (error_db / 20) if step is None else step
     # Steps half a sample early, so rounding of the grid cannot move them
     time = np.arange(1501) * 20e-9
     vcm_in, vod_in = vcm_in - 10e-9, vod_in - 10e-9
     vdd = 3.3 * np.clip((time - vdd_delay) / 1e-6, 0.0, 1.0)
     vcm = np.where(time < vcm_in, 0.4, 1.65 + 0.006 * np.cos(2 * math.pi * 1e6 * time))
-    vod_final = EXPECTED_V * 10 ** (error_db / 20)
+    vod_final = zero_input + step * EXPECTED_V
     vod = np.where(time < vod_in, -0.3, vod_final + 0.006 * np.sin(2 * math.pi * 0.7e6 * time))
     vod[-1] = vod_final
     vcm[-1] = 1.65
     write_wrdata(folder / f"powerup_{order}.dat", time, vdd, vcm, vod)
 
 
-def write_log(folder, value=f"{NORMAL_GAIN_DB:e}"):
+def write_log(folder, gain=f"{NORMAL_GAIN_DB:e}", zero_input=f"{ZERO_INPUT_V:e}"):
     (folder / "run.log").write_text("Circuit: powerup bench\n\nNo. of Data Rows : 1\n"
-                                    f"normal_gain_db = {value}\n")
+                                    f"normal_gain_db = {gain}\n"
+                                    "Note: Starting dynamic gmin stepping\n"
+                                    f"zero_input_vod = {zero_input}\n")
+
+
+def write_powerup_run(folder, first, second, zero_input=ZERO_INPUT_V):
+    write_powerup(folder, "vdd_first", **first, zero_input=zero_input)
+    write_powerup(folder, "vddd_first", **second, zero_input=zero_input)
+    write_log(folder, zero_input=f"{zero_input:e}")
 
 
 # vdd reaches 90 % at 1.0 us (vdd first) or 2.9 us (vddd first); the worse
@@ -142,9 +152,7 @@ CASE_B = dict(vdd_delay=2.0e-6, vcm_in=9.9e-6, vod_in=5.0e-6, error_db=-0.8)
     (CASE_B, CASE_A, 7.0, 5.5),
 ])
 def test_powerup_takes_worse_order(tmp_path, first, second, settle_first, settle_second):
-    write_powerup(tmp_path, "vdd_first", **first)
-    write_powerup(tmp_path, "vddd_first", **second)
-    write_log(tmp_path)
+    write_powerup_run(tmp_path, first, second)
     values = figures(post("powerup", tmp_path))
     assert values["settle_vdd_first_us"] == pytest.approx(settle_first, abs=1e-3)
     assert values["settle_vddd_first_us"] == pytest.approx(settle_second, abs=1e-3)
@@ -154,28 +162,45 @@ def test_powerup_takes_worse_order(tmp_path, first, second, settle_first, settle
 
 def test_powerup_error_follows_log_gain(tmp_path):
     # the same outputs against a gain 6 dB higher
-    write_powerup(tmp_path, "vdd_first", **CASE_A)
-    write_powerup(tmp_path, "vddd_first", **CASE_B)
-    write_log(tmp_path, f"{NORMAL_GAIN_DB + 6:e}")
+    write_powerup_run(tmp_path, CASE_A, CASE_B)
+    write_log(tmp_path, gain=f"{NORMAL_GAIN_DB + 6:e}")
     values = figures(post("powerup", tmp_path))
     assert values["output_error_db"] == pytest.approx(6.8, abs=1e-3)
 
 
+@pytest.mark.parametrize("offset", [-3e-3, 0.0, 1.14e-3, 3e-3])
+def test_powerup_error_ignores_offset(tmp_path, offset):
+    # an input offset moves both outputs by the same amount; against the
+    # settled output alone, 3 mV would read 2.3 dB
+    write_powerup_run(tmp_path, CASE_A, CASE_B, zero_input=offset * 10 ** (NORMAL_GAIN_DB / 20))
+    values = figures(post("powerup", tmp_path))
+    assert values["output_error_db"] == pytest.approx(0.8, abs=1e-3)
+
+
+@pytest.mark.parametrize("order", ["vdd_first", "vddd_first"])
+@pytest.mark.parametrize("step", [0.0, -1.0])
+def test_powerup_dead_or_reversed_output_fails_row(tmp_path, order, step):
+    # no step (a dead stage) or a reversed one (the wrong latched state) in one order
+    write_powerup_run(tmp_path, CASE_A, CASE_B)
+    write_powerup(tmp_path, order, **CASE_B, zero_input=ZERO_INPUT_V, step=step)
+    values = figures(post("powerup", tmp_path))
+    assert values["output_error_db"] > 100
+
+
+@pytest.mark.parametrize("name, keyword", [("normal_gain_db", "gain"), ("zero_input_vod", "zero_input")])
 @pytest.mark.parametrize("value", ["", "high"])
-def test_powerup_without_gain_in_log_fails(tmp_path, value):
-    write_powerup(tmp_path, "vdd_first", **CASE_A)
-    write_powerup(tmp_path, "vddd_first", **CASE_B)
-    write_log(tmp_path, value)
+def test_powerup_without_figure_in_log_fails(tmp_path, name, keyword, value):
+    write_powerup_run(tmp_path, CASE_A, CASE_B)
+    write_log(tmp_path, **{keyword: value})
     result = post("powerup", tmp_path)
     assert result.returncode == 1
-    assert "run.log" in result.stderr and "normal_gain_db" in result.stderr
+    assert "run.log" in result.stderr and name in result.stderr
+    assert "output_error_db" not in result.stdout
 
 
 @pytest.mark.parametrize("missing", ["run.log", "powerup_vdd_first.dat", "powerup_vddd_first.dat"])
 def test_powerup_missing_file_fails(tmp_path, missing):
-    write_powerup(tmp_path, "vdd_first", **CASE_A)
-    write_powerup(tmp_path, "vddd_first", **CASE_B)
-    write_log(tmp_path)
+    write_powerup_run(tmp_path, CASE_A, CASE_B)
     (tmp_path / missing).unlink()
     result = post("powerup", tmp_path)
     assert result.returncode == 1
