@@ -7,7 +7,7 @@ export PDK      := ihp-sg13g2
 PYTHON          ?= python3
 CORNER          ?= tt_3v3_27c
 CONFIG          := signoff/hogback.toml
-CONFIGS         := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS    := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -91,8 +91,10 @@ logic:
 flow:
 	$(PYTHON) benches/flow.py
 
+# A run's DRC is on one thread, so the cell configurations run beside the
+# amplifier's on a core each. Their logs go to build/check.
 check: netlist layout test logic
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; scripts/signoff_all.sh $(if $(CONFIG),-m $(CONFIG)) $(CELL_CONFIGS) || status=1; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------

@@ -154,9 +154,13 @@ mirror unconnected, and LVS catches it.
 `make` prints gain, bandwidth, noise and supply current at the typical corner
 (`CORNER=ss_3v0_85c make` for another locked corner). `make check` netlists
 every cell, draws hb_stage1, synthesises the test logic, runs the Python
-tests and the logic bench, then runs `signoff run` whole on
-signoff/hb_stage1.toml and signoff/hogback.toml, prints signoff/pending, and
-fails on SIGNOFF FAIL.
+tests and the logic bench, then runs `signoff run` whole on every
+configuration in signoff/ (scripts/signoff_all.sh). The cell configurations
+(signoff/hb_stage1.toml) run side by side on one core each, beside
+signoff/hogback.toml on the remaining cores of `nproc`. Each run writes its
+output to build/check/NAME.log, which is printed when the run ends. The target
+then prints every verdict and signoff/pending, and fails when a configuration
+ends in SIGNOFF FAIL or its run exits non-zero.
 
 ## Tools
 
