@@ -67,11 +67,3 @@ C {lab_pin.sym} 340 440 0 1 {name=l32 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 380 470 0 0 {name=l33 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 440 0 0 {name=l34 sig_type=std_logic lab=vss}
 T {diode for ib3 (50 uA)} 420 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 440 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 720 410 0 0 {name=l35 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 720 470 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {wire to the output pins} 780 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1080 440 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 1080 410 0 0 {name=l37 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1080 470 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {wire to the output pins} 1140 390 0 0 0.2 0.2 {}

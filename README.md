@@ -135,18 +135,49 @@ of this commit (SIGNOFF PASS), extracted with capacitance only.
 | Stage noise at 1 MHz, sf_3v6_m40c | at most 7.0 nV/rtHz | 2.74 nV/rtHz |
 
 signoff/hogback.toml simulates the extracted stage in every whole-amplifier
-row.
+row, as it does hb_stage3.
 
 Magic writes rppd without EXTBlock (111/0), which the kit's decks need to
 see a resistor, so layout/extblock.py adds it to the GDS. The planted layout
 fault tests/faults/mirror_column_short.patch leaves columns of the tail
 mirror unconnected, and LVS catches it.
 
+## Output stage layout
+
+hb_stage3 is drawn by layout/hb_stage3.tcl in the same way (PNG in
+doc/hb_stage3_layout.png). The pair M1 and M2 is placed as in stage 1, with
+its units 1 um apart because neighbouring drains of the two devices face
+each other and their coupling loads both outputs. The tails sit in one row
+that reads the same from both ends (M3 M4 M5 M6 M4 M3, M7, then the mirror
+image), with a dummy finger at each end, so every tail has its centroid at
+the middle. The loads R1 and R2 are split and placed A B B A between two
+dummies, and R3 has a dummy at each end. The tail buses reach the pair's
+source buses on Metal4, clear of R3.
+
+The row of signoff/hb_stage3.toml is the stage's bandwidth from stage 2's
+outputs to the switch quad, with stage 2 and its bias from hb_bias in front
+and hb_cmfb closing the common mode. With stage 1's pole near 155 MHz and
+stage 2's at 120 MHz or more, 60 MHz here keeps the cascade above the 45
+MHz the drawn macro needs. The table below gives the figures of one whole
+`signoff run signoff/hb_stage3.toml` on the sources of this commit (SIGNOFF
+PASS), extracted with capacitance only.
+
+| Figure | Limit | Result |
+|---|---|---|
+| DRC (kit's KLayout deck) | no errors | none |
+| LVS (Magic and netgen) | match | match |
+| Area | | 4613 um2 |
+| Stage bandwidth, tt_3v3_27c | at least 60 MHz | 71.4 MHz |
+| Stage bandwidth, ss_3v0_m40c | at least 60 MHz | 67.2 MHz |
+| Stage bandwidth, ss_3v0_85c | at least 60 MHz | 62.4 MHz |
+| Stage bandwidth, ff_3v6_m40c | at least 60 MHz | 82.0 MHz |
+| Stage bandwidth, sf_3v6_m40c | at least 60 MHz | 74.1 MHz |
+
 ## Use
 
     make            # netlists, then the whole amplifier at tt_3v3_27c
-    make layout     # hb_stage1 in build/layout/hb_stage1.gds
-    make plot       # doc/hb_stage1_layout.png from that GDS
+    make layout     # hb_stage1 and hb_stage3 in build/layout/
+    make plot       # doc/hb_stage1_layout.png and doc/hb_stage3_layout.png
     make flow       # hb_testctrl through the stock OpenROAD flow
     make plots      # datasheet plots from the last whole signoff run
     make crossed    # every bench at the crossed corners, about 40 min
