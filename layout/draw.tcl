@@ -145,3 +145,129 @@ proc label_port {name layer x1 y1 x2 y2 index} {
     port make $index
     select clear
 }
+
+# The PMOS generator draws its own n-well 0.62 um around the device, so its
+# box is wider than the NMOS one and the device itself sits inside by inset.
+proc pmos {w l nf extra} {
+    set part [mos $w $l $nf $extra]
+    dict set part device sg13_hv_pmos
+    dict set part width [expr {[dict get $part width] + 1.24}]
+    dict set part inset {0.62 0.25}
+    return $part
+}
+
+# device area of a placed MOS box, as the NMOS generator draws it
+proc inner {bbox part} {
+    lassign {0 0} dx dy
+    if {[dict exists $part inset]} {
+        lassign [dict get $part inset] dx dy
+    }
+    lassign $bbox x1 y1 x2 y2
+    return [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 - $dx}] [expr {$y2 - $dy}]]
+}
+
+# Gate contact strip of a device drawn with botc 1 down to a Metal3 bus
+# below it, through a Metal2 drop at xc
+proc gate_drop {inner xc bus} {
+    lassign $inner x1 y1 x2
+    rect m1 [expr {$x1 + 0.15}] [expr {$y1 - 0.5}] [expr {$x2 - 0.15}] [expr {$y1 + 0.23}]
+    vstrip via1 $xc 0.3 [expr {$y1 - 0.45}] [expr {$y1 - 0.1}]
+    vstrip m2 $xc 0.3 [lindex $bus 0] [expr {$y1 - 0.05}]
+    vstrip via2 $xc 0.3 [expr {[lindex $bus 0] + 0.1}] [expr {[lindex $bus 1] - 0.1}]
+}
+
+# dummy device shorted on Metal1 and taken up to a bus at its middle
+proc dummy_tie {inner top bus} {
+    lassign $inner x1 y1 x2
+    rect m1 $x1 [expr {$y1 + 0.07}] $x2 [expr {$top - 0.07}]
+    set xc [expr {($x1 + $x2) / 2.0}]
+    vstrip via1 $xc 0.3 [expr {$top - 0.6}] [expr {$top - 0.25}]
+    column_to_bus $xc [expr {$top - 0.6}] $bus
+}
+
+# n-well tie with one row of contacts along its middle
+proc ntap {x1 y1 x2 y2} {
+    rect hvnsd $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    set inset [expr {(min($x2 - $x1, $y2 - $y1) - 0.3) / 2.0}]
+    rect hvnsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# vertical Metal4 strap through a list of buses of one net
+proc riser {xc buses} {
+    set ys {}
+    foreach bus $buses {
+        lappend ys {*}$bus
+    }
+    vstrip m4 $xc $::strap_w [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
+    foreach bus $buses {
+        vstrip via3 $xc [expr {$::strap_w - 0.2}] [expr {[lindex $bus 0] + 0.1}] [expr {[lindex $bus 1] - 0.1}]
+    }
+}
+
+# Metal4 from a point at y down (or up) to a Metal3 bus
+proc drop4 {xc y bus} {
+    lassign $bus y1 y2
+    vstrip m4 $xc 0.8 [expr {min($y, $y1)}] [expr {max($y, $y2)}]
+    vstrip via3 $xc 0.6 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+}
+
+# MIM plates onto two buses below the capacitor: the bottom plate through
+# Metal4 at xb, the top plate along TopMetal1 to a Metal5 island at xt
+proc cap_drops {bbox xb xt bottom_bus top_bus} {
+    set y0 [lindex $bbox 1]
+    vstrip via4 $xb 0.8 [expr {$y0 + 0.3}] [expr {$y0 + 1.1}]
+    drop4 $xb [expr {$y0 + 1.1}] $bottom_bus
+    set island [list [expr {$y0 - 4.6}] [expr {$y0 - 1.4}]]
+    vstrip m6 $xt 2.0 [lindex $island 0] [expr {$y0 + 1.5}]
+    vstrip m5 $xt 2.0 {*}$island
+    vstrip via5 $xt 1.2 [expr {$y0 - 2.8}] [expr {$y0 - 1.6}]
+    vstrip via4 $xt 0.8 [expr {$y0 - 4.4}] [expr {$y0 - 3.6}]
+    drop4 $xt [expr {$y0 - 3.6}] $top_bus
+}
+
+# buses one above the other from y, as a dict by net
+proc bus_stack {y nets} {
+    set buses [dict create]
+    set bus [bus $y]
+    foreach net $nets {
+        dict set buses $net $bus
+        set bus [next_bus $bus]
+    }
+    return $buses
+}
+
+proc stack_top {buses} {
+    return [lindex [lindex [dict values $buses] end] 1]
+}
+
+# Row of devices drawn with botc 1. Gates drop on Metal2 to the buses
+# under the row, drains and sources rise on Metal2 to the buses over it.
+# Each device is {drain gate source}, and a dummy {net "" ""}.
+proc wire_row {row parts nets below above} {
+    foreach {name part} $parts {
+        set box [inner [dict get $row $name] $part]
+        set nf  [dict get $part nf]
+        set w   [dict get $part w]
+        set top [expr {[lindex $box 1] + $w + 0.37}]
+        lassign [dict get $nets $name] drain gate source
+        if {$gate eq ""} {
+            dummy_tie $box $top [dict get $above $drain]
+            continue
+        }
+        set xg [expr {([column_x $box $nf 0] + [column_x $box $nf 1]) / 2.0}]
+        gate_drop $box $xg [dict get $below $gate]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set net [expr {$k % 2 ? $source : $drain}]
+            column_to_bus [column_x $box $nf $k] [expr {[lindex $box 1] + $w}] [dict get $above $net]
+        }
+    }
+}
+
+proc row_top {row} {
+    set top {}
+    foreach bbox [dict values $row] {
+        lappend top [lindex $bbox 3]
+    }
+    return [tcl::mathfunc::max {*}$top]
+}

@@ -103,10 +103,6 @@ C {sg13g2_pr/cap_cmim.sym} 360 880 0 0 {name=C3 model=cap_cmim w=28u l=28u m=1 s
 C {lab_pin.sym} 360 850 0 0 {name=l55 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 360 910 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {compensation 1.2 pF, crossover near 20 MHz at tt} 420 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 880 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 720 850 0 0 {name=l57 sig_type=std_logic lab=vctl}
-C {lab_pin.sym} 720 910 0 0 {name=l58 sig_type=std_logic lab=vss}
-T {wire to stage 3} 780 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1080 880 0 0 {name=M11 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1100 850 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1060 880 0 1 {name=l60 sig_type=std_logic lab=pb}
