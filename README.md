@@ -142,22 +142,68 @@ see a resistor, so layout/extblock.py adds it to the GDS. The planted layout
 fault tests/faults/mirror_column_short.patch leaves columns of the tail
 mirror unconnected, and LVS catches it.
 
+## Common-mode amplifier layout
+
+hb_cmfb is drawn by layout/hb_cmfb.tcl in the same way (PNG in
+doc/hb_cmfb_layout.png). The cell is built in rows, each with its gate
+contacts below it and its drains and sources above it, and Metal3 buses
+between the rows are joined by Metal4 straps outside them. The NMOS row
+holds M9 and M10 in halves placed A B B A between two dummies, then M1, M3,
+M4 and the switch replica M2. The PMOS tails M6 and M11 are in halves placed
+A B B A with the diode M5 in the middle, and the error pair M7 and M8 in
+halves placed A B B A between two dummies. Both PMOS rows share one n-well,
+tied to vdd at each row end. The sense resistors R1 and R2 are each four
+strips in series, interleaved A B B A A B B A between two dummies, which LVS
+merges back into one device each. R3 is two strips in series, and R4 and R5
+stand side by side between two dummies. C1 and C2 stand side by side with
+C3 beside them, their top plates brought out on TopMetal1. A substrate ring
+ties the substrate to vss.
+
+The layout's sign-off is signoff/hb_cmfb.toml. Its row is the phase margin
+of the common-mode loop, from a Tian probe at vctl with hb_stage3 and the
+switch quad as load (benches/cmfb_loop.sp). The locked limit of 55 degrees
+holds with every cell from its schematic, and the drawn cell is held to 60
+degrees to leave room for its wiring. The table below gives the figures of
+one whole `signoff run signoff/hb_cmfb.toml` on the sources of this commit
+(SIGNOFF PASS), extracted with capacitance only, beside the same bench on
+the schematic.
+
+| Figure | Limit | Schematic | Extracted |
+|---|---|---|---|
+| DRC (kit's KLayout deck) | no errors | | none |
+| LVS (Magic and netgen) | match | | match |
+| Area | | | 13155 um2 |
+| Phase margin, tt_3v3_27c | at least 60 deg | 71.6 deg | 70.8 deg |
+| Phase margin, ss_3v0_m40c | at least 60 deg | 67.9 deg | 67.4 deg |
+| Phase margin, ss_3v0_85c | at least 60 deg | 75.3 deg | 74.3 deg |
+| Phase margin, ff_3v6_m40c | at least 60 deg | 65.4 deg | 65.1 deg |
+| Phase margin, sf_3v6_m40c | at least 60 deg | 65.9 deg | 65.6 deg |
+| Crossover, tt_3v3_27c | | 14.6 MHz | 13.6 MHz |
+| Crossover, ss_3v0_m40c | | 16.5 MHz | 15.3 MHz |
+| Crossover, ss_3v0_85c | | 10.5 MHz | 9.8 MHz |
+| Crossover, ff_3v6_m40c | | 21.8 MHz | 20.1 MHz |
+| Crossover, sf_3v6_m40c | | 19.6 MHz | 18.1 MHz |
+
+signoff/hogback.toml simulates the extracted cell in every whole-amplifier
+row. The planted fault replica_body still patches only the schematic of
+hb_cmfb, so it no longer changes what those rows simulate.
+
 ## Use
 
     make            # netlists, then the whole amplifier at tt_3v3_27c
-    make layout     # hb_stage1 in build/layout/hb_stage1.gds
-    make plot       # doc/hb_stage1_layout.png from that GDS
+    make layout     # hb_stage1 and hb_cmfb in build/layout/
+    make plot       # doc/hb_stage1_layout.png and doc/hb_cmfb_layout.png
     make flow       # hb_testctrl through the stock OpenROAD flow
     make plots      # datasheet plots from the last whole signoff run
     make crossed    # every bench at the crossed corners, about 40 min
     make check      # everything from source, tests, and signoff run
 
-`make` prints gain, bandwidth, noise and supply current at the typical corner
-(`CORNER=ss_3v0_85c make` for another locked corner). `make check` netlists
-every cell, draws hb_stage1, synthesises the test logic, runs the Python
-tests and the logic bench, then runs `signoff run` whole on
-signoff/hb_stage1.toml and signoff/hogback.toml, prints signoff/pending, and
-fails on SIGNOFF FAIL.
+`make` prints gain, bandwidth, noise and supply current at the typical
+corner (`CORNER=ss_3v0_85c make` for another locked corner). `make check`
+netlists every cell, draws hb_stage1 and hb_cmfb, synthesises the test
+logic, runs the Python tests and the logic bench, then runs `signoff run`
+whole on signoff/hb_stage1.toml, signoff/hb_cmfb.toml and
+signoff/hogback.toml, prints signoff/pending, and fails on SIGNOFF FAIL.
 
 ## Tools
 
