@@ -12,6 +12,7 @@ CELL_CONFIGS    := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.tom
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+DRAWN    := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.inc) \
             build/netlist/hb_testctrl.spice
 STDLIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
@@ -59,7 +60,7 @@ build/netlist/hb_testctrl.spice: build/syn/hb_testctrl.v scripts/verilog_to_spic
 # Layout
 # ----------------------------------------------------------------------------
 
-layout: build/layout/hb_stage1.gds build/layout/hb_stage3.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
 # Magic drops to its prompt when a script fails and exits with 0 at the end
 # of its input, so stdin is closed and the GDS must be a new one
@@ -71,7 +72,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
 
-plot: doc/hb_stage1_layout.png doc/hb_stage3_layout.png
+plot: $(DRAWN:%=doc/%_layout.png)
 
 doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
 	$(PYTHON) scripts/plot_layout.py $< $@
