@@ -59,7 +59,7 @@ build/netlist/hb_testctrl.spice: build/syn/hb_testctrl.v scripts/verilog_to_spic
 # Layout
 # ----------------------------------------------------------------------------
 
-layout: build/layout/hb_stage1.gds
+layout: build/layout/hb_stage1.gds build/layout/hb_stage2.gds
 
 # Magic drops to its prompt when a script fails and exits with 0 at the end
 # of its input, so stdin is closed and the GDS must be a new one
@@ -71,8 +71,10 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
 
-plot: build/layout/hb_stage1.gds
-	$(PYTHON) scripts/plot_layout.py $< doc/hb_stage1_layout.png
+plot: doc/hb_stage1_layout.png doc/hb_stage2_layout.png
+
+doc/%_layout.png: build/layout/%.gds scripts/plot_layout.py
+	$(PYTHON) scripts/plot_layout.py $< $@
 
 # datasheet plots, from the last whole signoff run of signoff/hogback.toml
 plots:

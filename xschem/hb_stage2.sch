@@ -57,14 +57,6 @@ C {lab_pin.sym} -20 440 0 1 {name=l24 sig_type=std_logic lab=ib2}
 C {lab_pin.sym} 20 470 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {diode for ib2 (constant-gm copy, 48 uA)} 60 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 360 440 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 360 410 0 0 {name=l27 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 360 470 0 0 {name=l28 sig_type=std_logic lab=vss}
-T {wire to stage 3} 420 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 720 440 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 720 410 0 0 {name=l29 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 720 470 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {wire to stage 3} 780 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M5 l=2u w=6.4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 0 {name=l31 sig_type=std_logic lab=ibf}
 C {lab_pin.sym} -20 660 0 1 {name=l32 sig_type=std_logic lab=ib2}
