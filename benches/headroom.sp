@@ -75,8 +75,8 @@ xstage2_m1 held_s2p     held_s1p  held_s2_sp 0 sg13_hv_nmos w=200u l=0.9u  ng=20
 xstage2_m2 held_s2n     held_s1n  held_s2_sn 0 sg13_hv_nmos w=200u l=0.9u  ng=20 $ hb_stage2 M2
 xstage2_m3 held_s2_tail held_ib2  0          0 sg13_hv_nmos w=160u l=2u    ng=16 $ hb_stage2 M3
 
-xstage3_m1 held_outp    held_s2p  held_s3_sp 0 sg13_hv_nmos w=214u l=0.6u ng=20 $ hb_stage3 M1
-xstage3_m2 held_outn    held_s2n  held_s3_sn 0 sg13_hv_nmos w=214u l=0.6u ng=20 $ hb_stage3 M2
+xstage3_m1 held_outp    held_s2p  held_s3_sp 0 sg13_hv_nmos w=160u l=0.45u ng=16 $ hb_stage3 M1
+xstage3_m2 held_outn    held_s2n  held_s3_sn 0 sg13_hv_nmos w=160u l=0.45u ng=16 $ hb_stage3 M2
 xstage3_m3 held_s3_sp   held_ib3  0          0 sg13_hv_nmos w=80u  l=1u    ng=8  $ hb_stage3 M3
 xstage3_m4 held_s3_sn   held_ib3  0          0 sg13_hv_nmos w=80u  l=1u    ng=8  $ hb_stage3 M4
 xstage3_m5 held_s3_sp   held_vctl 0          0 sg13_hv_nmos w=35u  l=1u    ng=4  $ hb_stage3 M5

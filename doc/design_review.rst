@@ -47,9 +47,9 @@ column says whether the covering run has been made on the present design.
        0.2 V peak swing and 0.25 V of overdrive.
      - Rows im3 and function at ff_3v6_m40c, and project row
        switch_overdrive (headroom bench) at every corner, met on the
-       schematics. The planted fault replica_body fails that row. Met in
-       the whole signoff run (crest overdrive at least 0.35 V), and the
-       fault was caught there.
+       schematics. The planted fault replica_body failed that row in the
+       whole signoff run (crest overdrive at least 0.35 V). With hb_cmfb
+       drawn it became replica_shift_length (finding M2).
    * - R3
      - Headroom checked only cold leaves stage 3 near triode at the output
        trough at ss_3v0_85c.
@@ -352,10 +352,13 @@ not yet assembled.
        extraction renumbers, and replica_body patches only a schematic.
      - medium
      - Gauge devices for stages 2 and 3 and hb_cmfb at each device's own
-       size. The replica fault's layout patch waits for hb_cmfb's layout
-       (listed in signoff/pending).
+       size. The replica fault is now replica_shift_length, which shortens
+       hb_cmfb's shift resistor in its schematic and its layout script.
      - Headroom rows, equal to the instance reads within 1e-11 V at
-       tt_3v3_27c and ss_3v0_85c (signoff sim, schematic).
+       tt_3v3_27c and ss_3v0_85c (signoff sim, schematic), and read with
+       the drawn cells extracted. The fault gave 0.088 V of switch overdrive
+       at tt_3v3_27c (signoff sim on a patched copy, hb_cmfb extracted),
+       under the row's 0.15 V.
    * - M3
      - make check ran configurations one after another.
      - medium

@@ -201,6 +201,7 @@ def deck_header(title, corner, folder, sources=None):
                   f".lib cornerMOSlv.lib mos_{corner.mos}\n"
                   f".lib cornerRES.lib   res_{corner.res}\n"
                   f".lib cornerCAP.lib   cap_{corner.cap}\n"
+                  f".lib cornerHBT.lib   hbt_{corner.res}\n"
                   ".include cells.spice\n")
     return f"""* {title}
 

@@ -6,9 +6,9 @@
 # Device sizes (um)
 # ----------------------------------------------------------------------------
 
-set pair_w         214
-set pair_l         0.6
-set pair_fingers   20
+set pair_w         160
+set pair_l         0.45
+set pair_fingers   16
 set rs_w           2
 set rs_l           12.25
 set rl_w           2

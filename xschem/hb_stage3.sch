@@ -13,13 +13,13 @@ C {iopin.sym} -400 -80 0 0 {name=p5 lab=outp}
 C {iopin.sym} -400 -50 0 0 {name=p6 lab=outn}
 C {iopin.sym} -400 -20 0 0 {name=p7 lab=ib3}
 C {iopin.sym} -400 10 0 0 {name=p8 lab=vctl}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.6u w=214u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {pair: about 0.95 mA a side, L 0.6 um halves the L-mismatch share of the offset for 2.4 MHz of bandwidth} 60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=M2 l=0.6u w=214u ng=20 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {pair: about 0.95 mA a side, L 0.45 um because longer costs bandwidth the drawn macro needs} 60 -50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 0 0 0 {name=M2 l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 0 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 340 0 0 1 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 30 0 0 {name=l7 sig_type=std_logic lab=sn}

@@ -85,7 +85,7 @@ were caught in the run above.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| replica_body | body of hb_cmfb's switch replica tied to its source | row switch_overdrive |
+| replica_shift_length | hb_cmfb's shift resistor at the degeneration's length, schematic and layout (switch overdrive 0.088 V at tt_3v3_27c, signoff sim, hb_cmfb extracted) | row switch_overdrive |
 | stage1_rs_length | hb_stage1's degeneration at stage 2's length, schematic and layout (model gain 23.47 to 22.02 dB at tt_3v3_27c) | row gain |
 | no_break_cycle | break-before-make term of hb_testctrl removed | row logic_bench |
 
@@ -218,8 +218,9 @@ the schematic.
 | Crossover, sf_3v6_m40c | | 19.6 MHz | 18.1 MHz |
 
 signoff/hogback.toml simulates the extracted cell in every whole-amplifier
-row. The planted fault replica_body still patches only the schematic of
-hb_cmfb, so it no longer changes what those rows simulate.
+row. The planted fault replica_shift_length shortens the shift resistor R3
+in both the schematic and the layout script, so it changes the extracted
+cell that those rows simulate.
 
 ## Use
 
