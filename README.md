@@ -168,12 +168,12 @@ PASS), extracted with capacitance only.
 |---|---|---|
 | DRC (kit's KLayout deck) | no errors | none |
 | LVS (Magic and netgen) | match | match |
-| Area | | 4613 um2 |
-| Stage bandwidth, tt_3v3_27c | at least 60 MHz | 71.4 MHz |
-| Stage bandwidth, ss_3v0_m40c | at least 60 MHz | 67.2 MHz |
-| Stage bandwidth, ss_3v0_85c | at least 60 MHz | 62.4 MHz |
-| Stage bandwidth, ff_3v6_m40c | at least 60 MHz | 82.0 MHz |
-| Stage bandwidth, sf_3v6_m40c | at least 60 MHz | 74.1 MHz |
+| Area | | 4436 um2 |
+| Stage bandwidth, tt_3v3_27c | at least 60 MHz | 74.2 MHz |
+| Stage bandwidth, ss_3v0_m40c | at least 60 MHz | 70.1 MHz |
+| Stage bandwidth, ss_3v0_85c | at least 60 MHz | 64.8 MHz |
+| Stage bandwidth, ff_3v6_m40c | at least 60 MHz | 85.5 MHz |
+| Stage bandwidth, sf_3v6_m40c | at least 60 MHz | 77.3 MHz |
 
 ## Common-mode amplifier layout
 
