@@ -108,7 +108,7 @@ check: netlist layout test logic
 # The rows go to build/crossed/rows.txt.
 
 CROSSED         := $(shell sed -n 's/^name *= *"\([^"]*\)"$$/\1/p' sweeps/crossed.toml)
-CROSSED_BENCHES := testmode im3 powerup function headroom supply noise model ac cmloop
+CROSSED_BENCHES := testmode im3 powerup function headroom supply noise model ac cmloop level bgloop
 
 crossed: netlist layout
 	test -n "$(CROSSED)"
