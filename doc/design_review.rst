@@ -243,10 +243,13 @@ what covers it now.
    * - V4
      - Stage 3's pair at L = 0.45 um carried 0.76 mV of the 1.14 mV offset.
      - low
-     - The pair is 214 um / 0.6 um. L = 0.9 um took the offset sigma from
-       1.31 to 1.10 mV but the bandwidth at ss_3v0_85c to 43.3 MHz, while
-       0.6 um gives 1.12 mV and 48.1 MHz (signoff sim, offset at
-       tt_3v3_27c with 30 samples and ac at ss_3v0_85c, schematic).
+     - The length stays 0.45 um. At 0.6 um (214 um wide) the offset sigma
+       fell from 1.31 to 1.12 mV, and at 0.9 um to 1.10 mV (signoff sim,
+       offset, tt_3v3_27c, 30 samples, schematic). With stages 1, 2 and 3
+       and hb_cmfb extracted, 0.6 um left 45.3 MHz at ss_3v0_85c against
+       48.0 MHz at 0.45 um (signoff sim, ac), and the 45 MHz floor of the
+       drawn macro must still hold with the macro's own wiring. 1.31 mV
+       meets the 1.5 mV of the stretch row.
      - Rows offset_sigma and bandwidth.
    * - V5
      - The documents called the core cascoded while only its NMOS side is.

@@ -24,9 +24,10 @@ if [ -n "$(for config in $main "$@"; do basename "$config" .toml; done | sort | 
   exit 2
 fi
 
-# a core for each cell configuration, the rest for the main one
-cores=$(nproc)
-main_cores=$((cores > $# + 1 ? cores - $# : 1))
+# A core for each cell configuration and every core for the main one. The
+# cell runs end within minutes, long before the main one, so the short
+# overlap costs less than a main run held to the cores left over.
+main_cores=$(nproc)
 
 # ----------------------------------------------------------------------------
 # Start every run

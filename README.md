@@ -234,13 +234,13 @@ cell that those rows simulate.
 
 `make` prints gain, bandwidth, noise and supply current at the typical corner
 (`CORNER=ss_3v0_85c make` for another locked corner). `make check` netlists
-every cell, draws every cell that has a layout script, synthesises the test logic, runs the Python
-tests and the logic bench, then runs `signoff run` whole on every
-configuration in signoff/ (scripts/signoff_all.sh). The cell configurations
-(signoff/hb_stage1.toml and the other drawn cells') run side by side on one core each, beside
-signoff/hogback.toml on the remaining cores of `nproc`. Each run writes its
-output to build/check/NAME.log, which is printed when the run ends. The target
-then prints every verdict and signoff/pending, and fails when a configuration
+every cell, draws every cell that has a layout script, synthesises the test
+logic, runs the Python tests and the logic bench, then runs `signoff run`
+whole on every configuration in signoff/ (scripts/signoff_all.sh). Each
+drawn cell's configuration runs on one core, side by side with
+signoff/hogback.toml on every core of `nproc`. Each run writes its output to
+build/check/NAME.log, which is printed when the run ends. The target then
+prints every verdict and signoff/pending, and fails when a configuration
 ends in SIGNOFF FAIL or its run exits non-zero.
 
 ## Tools
