@@ -219,8 +219,8 @@ and RL2 carrying half the tail. R0 carried the tail plus a bleed of
 from 34.8 uA to 65.5 uA, so at hot corners with low-resistance passives
 0.4 ib2 passed ibf and the bleed was cut off (0.005 uA at ss_3v0_85c_bcs).
 R0's drop spread from 0.770 V to 1.057 V against 0.926 V typical, and stage
-3's tail margin fell to 0.132 V (signoff sim, level scratch deck and
-headroom, fifteen corners, schematic).
+3's tail margin fell to 0.132 V (signoff sim, operating point and headroom,
+fifteen corners, schematic).
 
 The same runs showed that stage 3 keeps 0.15 V in pair and tail at every
 corner only while the whole drop from vdd stays between 1.330 V and
@@ -229,21 +229,21 @@ corner only while the whole drop from vdd stays between 1.330 V and
 moves by 0.18 V with ib2. Holding R0's drop alone was therefore not enough.
 
 hb_bias now makes ibf from a bandgap current generator (two pnpMPA diodes
-1:8, rppd resistors, an OTA and start-up), so ibf follows 1.23 V over an
-rppd resistance. hb_stage2's bleed is 45 times (ibf - 0.4 ib2), which
-over-cancels ib2 in R0 (now 1.125 kohm) by exactly the RL2 drop, so the whole
-drop is ibf times a ratio of rppd resistors. It now spreads from 1.313 V to
-1.351 V over the fifteen corners (1.341 V typical), with a mismatch sigma of
-12 mV at tt_3v3_27c (8 samples). R0's own drop moves from 0.799 V to
-0.996 V, by design, because it offsets the RL2 drop. Stage 3's smallest
-margins are 0.175 V (pair, ff_3v6_m40c_wcs) and 0.183 V (tail,
-ss_3v0_85c_bcs), and stage 2's 0.205 V (signoff sim, level and headroom,
-fifteen corners, schematic).
+1:8, rppd resistors, an OTA and a start-up), so ibf follows 1.23 V over an
+rppd resistance. hb_stage2's bleed is 45 (ibf - 0.4 ib2), which over-cancels
+ib2 in R0 (now 1.125 kohm) by the RL2 drop, so the whole drop is ibf times a
+ratio of rppd resistors. With stages 1, 2 and 3 and hb_cmfb extracted it
+spreads from 1.311 V to 1.349 V over the fifteen corners (1.339 V typical),
+with a mismatch sigma of 12 mV at tt_3v3_27c (8 samples, schematic). R0's
+own drop moves from 0.800 V to 0.996 V, by design, because it offsets the
+RL2 drop. Stage 3's smallest margins are 0.173 V (pair, ff_3v6_m40c_wcs) and
+0.182 V (tail, ss_3v0_85c_bcs), and stage 2's 0.206 V (signoff sim, level and
+headroom, fifteen corners).
 
 The first generator had 150 fF on its OTA output and a 4 um / 2 um mirror
 load. Review showed 5 degrees of loop margin or less, a 47 mV sigma of the
 level drop from the OTA's offset, and a stable low-current state that an
 offset of a few millivolts selects at power-up. The OTA is now 40 um / 4 um
 and 16 um / 8 um with 2 pF, which gives 61.9 to 71.8 degrees (bgloop bench,
-fifteen corners), and a current-sensing start-up pulls the branch gate down
-while a branch carries less than about 12 uA.
+fifteen corners, schematic), and a current-sensing start-up pulls the
+branch gate down while a branch carries less than about 12 uA.
