@@ -43,11 +43,19 @@ proc rppd {w l vias} {
 
 # a row of gencells centred on x = 0 with its lower edge at y
 proc place_row {y gap parts} {
+    return [place_from [expr {-[row_width $gap $parts] / 2.0}] $y $gap $parts]
+}
+
+proc row_width {gap parts} {
     set total [expr {-$gap}]
     foreach {name part} $parts {
         set total [expr {$total + [dict get $part width] + $gap}]
     }
-    set x [expr {-$total / 2.0}]
+    return $total
+}
+
+# a row of gencells from x to the right with its lower edge at y
+proc place_from {x y gap parts} {
     set boxes [dict create]
     foreach {name part} $parts {
         box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
