@@ -221,6 +221,63 @@ signoff/hogback.toml simulates the extracted cell in every whole-amplifier
 row. The planted fault replica_body still patches only the schematic of
 hb_cmfb, so it no longer changes what those rows simulate.
 
+## Bias layout
+
+hb_bias is drawn by layout/hb_bias.tcl in rows as hb_cmfb is (PNG in
+doc/hb_bias_layout.png). The NMOS row holds the start-up devices at its
+left end, the iref mirror, the cascodes M19 and M20, and M25 and M26 in
+halves placed A B B A between two dummies. The constant-gm core is one row
+of 40 two-finger units of M11 and M12, placed B B A B B eight times between
+two dummies, so both devices have their centroid at the middle. The first
+PMOS row holds the reference M3 and its copies M7, M9 and M21, halves placed
+about M21 between two dummies, and the core mirror with M13 and M14 in
+four units each about M15 and M5. The second holds the branch sources M28
+to M31 placed A B C D D C B A and the OTA pair M23 and M24 in halves placed
+A B B A, each group between two dummies. Both rows share one vdd n-well,
+with a well tie under each row. The cascodes M4, M8, M10 and M22 repeat
+the order of the reference row, each unit in its own well tied to its
+source. R1 stands between two dummies, and R2 and R3 are six strips in
+series each, interleaved strip by strip between two dummies. The bandgap
+diodes form a 3 x 3 array of the kit's pnpMPA with Q1 in the middle and
+the eight units of Q2 around it, and C1 stands beside them. The start-up
+nets carry a few microamperes, so their buses stop at their own devices.
+
+The row of signoff/hb_bias.toml is the start-up from a 1 us ramp of vdd
+and iref, with the real stage loads (benches/bias_startup.sp). It reports
+the time for ib1 and ibf to stay within 5% of their final values, and
+counts a dead core, or a bandgap left with no voltage across R4, as never
+settled. The table below gives the figures of the sources of this commit,
+extracted with capacitance only, beside the same bench on the schematic.
+
+| Figure | Limit | Schematic | Extracted |
+|---|---|---|---|
+| DRC (kit's KLayout deck) | no errors | | none |
+| LVS (Magic and netgen) | match | | match |
+| Area | | | 36845 um2 |
+| Start-up, tt_3v3_27c | at most 10 us | 4.4 us | 18.1 us |
+| Start-up, ss_3v0_m40c | at most 10 us | never | never |
+| Start-up, ss_3v0_85c | at most 10 us | 2.3 us | 2.8 us |
+| Start-up, ff_3v6_m40c | at most 10 us | never | never |
+| Start-up, sf_3v6_m40c | at most 10 us | never | never |
+
+At the three cold corners the bandgap stays where both diodes are off, with
+ibf near 12 uA and no voltage across R4, on the schematic as on the
+layout. The start-up trips near 12 uA a branch, which is the current that
+R2 and R3 alone draw there (0.57 to 0.63 V over 49.2 kohm), so it lets go.
+At tt_3v3_27c the same state is met on the way up and left slowly, at a
+rate set by sub-millivolt offsets of the OTA and by some 100 fF on the
+start-up nets. The start-up needs a trip between that current and the
+working one at every corner, which is a change of the schematic.
+
+signoff/hogback.toml simulates the extracted cell in every whole-amplifier
+row. With it, level_drop is 1.315 V at tt_3v3_27c (1.321 V from the
+schematic), and the ac row gives 23.01 dB and 46.6 MHz at ss_3v0_85c. The
+bgloop row at ff_3v6_m40c finds no crossover, because its operating point
+lands in the state with both diodes off (loop gain -12.9 dB at 1 kHz,
+against 61.9 degrees of margin from the schematic, whose operating point
+finds the working state). Every gauge of the headroom row resolves at
+tt_3v3_27c with the cell extracted.
+
 ## Use
 
     make            # netlists, then the whole amplifier at tt_3v3_27c
