@@ -471,19 +471,15 @@ foreach {name part} $cascode_parts {
 }
 
 # ----------------------------------------------------------------------------
-# Substrate ties under the NMOS rows
-# ----------------------------------------------------------------------------
-
-set core_x [span [concat [dict values $nmos_row] [dict values $core_row] [dict values $upper_row] \
-    [dict values $lower_row] [dict values $cascode_row] [dict values $res_row] [list $cap_box] \
-    [list [list $well_x1 0 $well_x2 0] [list $array_x 0 $array_x2 0]]]]
-
-# ----------------------------------------------------------------------------
 # Buses and straps
 # ----------------------------------------------------------------------------
 # Buses run the full width, except the ones over the resistors, which
 # stop at the resistors and reach the straps on the left. Metal4 straps
 # outside the rows join the buses of one net.
+
+set core_x [span [concat [dict values $nmos_row] [dict values $core_row] [dict values $upper_row] \
+    [dict values $lower_row] [dict values $cascode_row] [dict values $res_row] [list $cap_box] \
+    [list [list $well_x1 0 $well_x2 0] [list $array_x 0 $array_x2 0]]]]
 
 set channels [list $ch0 $ch1 $ch2 $ch3 $ch4 $ch5 $ch6]
 set internal {a_low b_low a_high b_high}
