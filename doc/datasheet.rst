@@ -180,40 +180,34 @@ Stage 3's input sits below vdd by R0's drop and by the drop of stage 2's
 loads. hb_bias makes ibf from a bandgap current generator, a Banba cell of
 two pnpMPA diodes (1:8) and rppd resistors around an OTA, so ibf is about
 1.23 V over an rppd resistance. Stage 2 sinks 45 (ibf - 0.4 ib2) from R0,
-which over-cancels the constant-gm ib2 by exactly the drop of its loads, so
-the whole drop follows ibf times a ratio of rppd resistors. The table below
-gives the drop, R0's own drop and stage 3's smallest margins at the operating
-point and at the crest and trough of 0.8 V p-p (signoff sim, level and
-headroom benches, schematic, on the sources of this release).
+which over-cancels the constant-gm ib2 by the drop of its loads, so the
+whole drop follows ibf times a ratio of rppd resistors. The table below
+gives the drop, R0's own drop and the smallest margins of stage 3 at the
+crest and trough of 0.8 V p-p (signoff sim, level and headroom benches,
+stages 1, 2 and 3 and hb_cmfb extracted, hb_bias from its schematic).
 
-===================  ==========  ==========  =================  =================
-Corner               Whole drop  R0's drop   Stage 3 pair       Stage 3 tail
-===================  ==========  ==========  =================  =================
-tt_3v3_27c           1.341 V     0.907 V     0.284 V            0.556 V
-ss_3v0_m40c          1.313 V     0.961 V     0.211 V            0.259 V
-ss_3v0_85c           1.328 V     0.845 V     0.282 V            0.244 V
-ff_3v6_m40c          1.351 V     0.967 V     0.294 V            0.869 V
-sf_3v6_m40c          1.340 V     0.966 V     0.236 V            0.767 V
-ss_3v0_85c_bcs       1.326 V     0.799 V     0.370 V            0.183 V
-ff_3v6_m40c_wcs      1.346 V     0.996 V     0.175 V            0.901 V
-===================  ==========  ==========  =================  =================
+===================  ==========  ==========  ============  ============
+Corner               Whole drop  R0's drop   Stage 3 pair  Stage 3 tail
+===================  ==========  ==========  ============  ============
+tt_3v3_27c           1.339 V     0.908 V     0.282 V       0.557 V
+ss_3v0_m40c          1.311 V     0.961 V     0.210 V       0.258 V
+ss_3v0_85c           1.326 V     0.845 V     0.280 V       0.245 V
+ff_3v6_m40c          1.349 V     0.967 V     0.292 V       0.869 V
+sf_3v6_m40c          1.338 V     0.966 V     0.235 V       0.766 V
+ss_3v0_85c_bcs       1.324 V     0.800 V     0.368 V       0.182 V
+ss_3v6_m40c          1.333 V     0.975 V     0.184 V       0.749 V
+ff_3v6_m40c_wcs      1.344 V     0.996 V     0.173 V       0.902 V
+===================  ==========  ==========  ============  ============
 
-Over the ten crossed corners the whole drop stays within 1.313 to 1.351 V,
-and stage 3's margins are at least 0.175 V (pair) and 0.183 V (tail). These
-figures were taken with stage 3's pair at 0.45 um, before it went to 0.6 um.
-Over 8 mismatch samples the drop has a sigma of 12 mV at tt_3v3_27c, and
-stage 3's pair margin at ff_3v6_m40c_wcs falls to 0.127 V. The generator's
-loop keeps 61.9 to 71.8 degrees of phase margin (bgloop bench, fifteen
-corners).
-
-The changes since the whole run moved these figures, taken one bench at one
-corner by signoff sim on the schematics: gain 23.06 dB and bandwidth
-48.1 MHz at ss_3v0_85c, gain 23.45 dB and 54.2 MHz at tt_3v3_27c, supply
-current 4.46 mA, input noise 4.71 nV/rtHz at ss_3v0_85c, IM3 -51.8 dBc at
-ss_3v0_m40c, common-mode phase margin 65.6 degrees at ff_3v6_m40c, offset
-sigma 1.12 mV (30 samples). Over the fifteen corners the nominal gain spans
-22.63 dB (ss_3v0_85c_bcs) to 24.17 dB (ff_3v6_m40c_wcs), wider than the
-23.0 to 24.0 dB aimed at.
+Over all fifteen corners the whole drop stays within 1.311 to 1.349 V, 2.0%
+under and 0.8% over its typical value, and stage 3 keeps at least 0.173 V
+(pair) and 0.182 V (tail). R0's drop moves from 12% under to 10% over its
+typical value, by design, because it offsets the RL2 drop. Over 8 mismatch
+samples the whole drop has a sigma of 12 mV at tt_3v3_27c, and stage 3's
+pair margin at ff_3v6_m40c_wcs, whose nominal then was 0.175 V, fell to
+0.127 V (signoff sim, schematic), so the 0.15 V aim is not held over
+mismatch at that corner. The generator's loop keeps 61.9 to 71.8 degrees of
+phase margin (bgloop bench, fifteen corners, schematic).
 
 5 Behavioural model
 ===================
