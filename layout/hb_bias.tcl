@@ -60,6 +60,8 @@ set sense_diode_w   4
 set sense_diode_l   2
 set threshold_w     1
 set threshold_l     2
+set inject_w        0.5
+set inject_l        6
 set trip_w          2
 set trip_l          1
 
@@ -195,7 +197,8 @@ set mirror_unit  [pmos_part [expr {double($mirror_w) / $mirror_fingers}] $mirror
 set mirror_dummy [pmos_dummy [expr {double($mirror_w) / $mirror_fingers}] $mirror_l]
 set output_unit  [pmos_part [expr {double($output_w) / $output_fingers}] $output_l $output_fingers]
 set upper_parts [list ed_l $ref_dummy m35 [pmos_part $threshold_w $threshold_l 1] \
-    m16 [pmos_part $pullup_w $pullup_l 1] rd_l $ref_dummy m3_a $ref_unit m7_a $ref_unit m9_a $ref_unit \
+    m37 [pmos_part $inject_w $inject_l 1] m16 [pmos_part $pullup_w $pullup_l 1] \
+    rd_l $ref_dummy m3_a $ref_unit m7_a $ref_unit m9_a $ref_unit \
     m21 [pmos_part $tail_w $tail_l 1] m9_b $ref_unit m7_b $ref_unit m3_b $ref_unit rd_r $ref_dummy \
     md_l $mirror_dummy m13_a $mirror_unit m14_a $mirror_unit m13_b $mirror_unit m14_b $mirror_unit \
     m15 $output_unit m5 $output_unit \
@@ -208,6 +211,7 @@ set upper_nets {
     m9_a  {y4 pg1_gate vdd}     m9_b  {y4 pg1_gate vdd}
     m21   {y5 pg1_gate vdd}
     m16   {st pg1_gate vdd}     m35   {bgk pg1_gate vdd}
+    m37   {bga_gate pg1_gate vdd}
     md_l  {vdd "" ""}           md_r  {vdd "" ""}
     m13_a {pc pc_gate vdd}      m13_b {pc pc_gate vdd}
     m13_c {pc pc_gate vdd}      m13_d {pc pc_gate vdd}

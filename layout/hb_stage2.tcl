@@ -14,7 +14,7 @@ set rs_l           3.793
 set rl_w           2
 set rl_l           13.62
 set r0_w           2
-set r0_l           8.415
+set r0_l           8.33
 set tail_w         160
 set tail_l         2
 set tail_fingers   16

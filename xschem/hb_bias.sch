@@ -255,3 +255,9 @@ C {lab_pin.sym} 340 2420 0 1 {name=l166 sig_type=std_logic lab=bgk}
 C {lab_pin.sym} 380 2450 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 2420 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {start-up kick on the branch gate} 420 2370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 3080 0 0 {name=M37 l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3050 0 0 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 3080 0 1 {name=l301 sig_type=std_logic lab=pg1}
+C {lab_pin.sym} 20 3110 0 0 {name=l302 sig_type=std_logic lab=bga}
+C {lab_pin.sym} 20 3080 0 0 {name=l303 sig_type=std_logic lab=vdd}
+T {about 0.5 uA into node A, so the state with both diodes off cannot hold} 60 3030 0 0 0.2 0.2 {}

@@ -41,10 +41,10 @@ C {sg13g2_pr/rppd.sym} 360 220 0 0 {name=R2 w=2u l=13.62u model=rppd body=vss sp
 C {lab_pin.sym} 360 190 0 0 {name=l15 sig_type=std_logic lab=cm2}
 C {lab_pin.sym} 360 250 0 0 {name=l16 sig_type=std_logic lab=outn}
 T {RL2 1.8 kohm} 420 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R0 w=2u l=8.415u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R0 w=2u l=8.33u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 190 0 0 {name=l17 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 250 0 0 {name=l18 sig_type=std_logic lab=cm2}
-T {shared 1.125 kohm, 0.81 mA at tt, sets stage 3 gate} 780 170 0 0 0.2 0.2 {}
+T {shared 1.114 kohm, 0.81 mA at tt, sets stage 3 gate} 780 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M3 l=2u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 0 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1060 220 0 1 {name=l20 sig_type=std_logic lab=ib2}
