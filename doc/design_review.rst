@@ -296,17 +296,22 @@ the generator alone on the kit and reported the findings below.
      - high
      - A start-up senses a quarter of the branch current against 3 uA from
        the reference and pulls the branch gate down while a branch carries
-       less than about 12 uA.
-     - Row startup at the five corners in the whole signoff run. The
-       powerup bench runs without mismatch, so the low state under offset
-       is covered by the start-up's threshold and not by a sample.
+       less than about 12 uA. That alone left a plateau with both diodes
+       off at -40 C (design failures record, section 13), so about 0.5 uA
+       from the reference now flows into node A alone, which leaves no
+       stable state short of diode conduction.
+     - Row bias_startup of signoff/hb_bias.toml (at most 10 us, 1.4 to
+       1.8 us extracted) and row startup of the whole amplifier. Both run
+       without mismatch. The 25 mV that the injected current puts between
+       the OTA's inputs on the plateau is more than 20 times the OTA's
+       offset sigma.
    * - G2
      - With 150 fF on the OTA output the loop had 4.6 degrees of margin at
        tt and none at ff, 3.6 V, -40 C.
      - high
-     - 2 pF of cmim on the OTA output.
-     - Row bias_loop_margin (at least 60 degrees). 61.9 to 71.8 degrees at
-       fifteen corners (signoff sim, bgloop, schematic).
+     - 3 pF of cmim on the OTA output.
+     - Row bias_loop_margin (at least 60 degrees). 68.5 to 76.3 degrees
+       with hb_bias extracted (signoff sim, bgloop, five corners).
    * - G3
      - The OTA's offset (4.1 mV sigma, mostly its 4 um / 2 um load) gave the
        level drop a 47 mV sigma against a window 16 mV wide.

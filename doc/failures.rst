@@ -247,3 +247,26 @@ offset of a few millivolts selects at power-up. The OTA is now 40 um / 4 um
 and 16 um / 8 um with 2 pF, which gives 61.9 to 71.8 degrees (bgloop bench,
 fifteen corners, schematic), and a current-sensing start-up pulls the
 branch gate down while a branch carries less than about 12 uA.
+
+13 Bandgap held with both diodes off
+====================================
+
+Once hb_bias was drawn, its start-up row failed at the three -40 C corners
+(ibf at 11.6 to 12.8 uA and no voltage across R4, bias_startup bench, same
+on the schematic) and took 18 us at tt_3v3_27c on the layout. With both
+pnpMPA diodes off, nodes A and B sit on equal resistors, so the OTA sees no
+difference and holds any current there. The cold Vbe of 0.875 V let that
+plateau reach about 12 uA a branch, exactly where the current-sensing
+start-up releases.
+
+A PMOS copy of the reference (M37, 0.5 um / 6 um) now puts about 0.5 uA into
+node A alone. On the plateau this lifts A 25 mV above B, far beyond the
+OTA's offset, so the loop climbs until the diodes conduct. At the operating
+point it raises ibf by 1.2%, which R0 takes back (1.114 kohm). The start-up
+settles in 1.4 to 1.8 us at the five corners (signoff run of
+signoff/hb_bias.toml, extracted).
+
+With the cell extracted the bandgap loop kept only 60.3 degrees at
+ff_3v6_m40c_wcs (bgloop bench), so its OTA output capacitor went from 2 pF
+to 3 pF, which gives 68.5 degrees at ff_3v6_m40c and 76.3 degrees at
+ss_3v0_85c (bgloop, extracted).

@@ -40,8 +40,8 @@ set pair_fingers    4
 set load_w          16
 set load_l          8
 set load_fingers    2
-set comp_w          36.6
-set comp_l          36.6
+set comp_w          44.8
+set comp_l          44.8
 set second_w        8
 set second_l        4
 set branch_w        16

@@ -169,10 +169,10 @@ C {lab_pin.sym} 340 1540 0 1 {name=l112 sig_type=std_logic lab=bgd}
 C {lab_pin.sym} 380 1570 0 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 380 1540 0 0 {name=l114 sig_type=std_logic lab=vss}
 T {OTA mirror output} 420 1490 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 720 1540 0 0 {name=C1 model=cap_cmim w=36.6u l=36.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 1540 0 0 {name=C1 model=cap_cmim w=44.8u l=44.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 720 1510 0 0 {name=l115 sig_type=std_logic lab=bgo}
 C {lab_pin.sym} 720 1570 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {2 pF, dominant pole of the bandgap loop} 780 1490 0 0 0.2 0.2 {}
+T {3 pF, dominant pole of the bandgap loop, 60 degrees took more than 2 pF once drawn} 780 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1080 1540 0 0 {name=M27 l=4u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1510 0 0 {name=l117 sig_type=std_logic lab=bgg}
 C {lab_pin.sym} 1060 1540 0 1 {name=l118 sig_type=std_logic lab=bgi}
