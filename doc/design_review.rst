@@ -300,8 +300,8 @@ the generator alone on the kit and reported the findings below.
        off at -40 C (design failures record, section 13), so about 0.5 uA
        from the reference now flows into node A alone, which leaves no
        stable state short of diode conduction.
-     - Row bias_startup of signoff/hb_bias.toml (at most 10 us, 1.4 to
-       1.8 us extracted) and row startup of the whole amplifier. Both run
+     - Row bias_startup of signoff/hb_bias.toml (at most 10 us, 1.9 to
+       2.4 us extracted) and row startup of the whole amplifier. Both run
        without mismatch. The 25 mV that the injected current puts between
        the OTA's inputs on the plateau is more than 20 times the OTA's
        offset sigma.

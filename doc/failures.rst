@@ -263,8 +263,8 @@ A PMOS copy of the reference (M37, 0.5 um / 6 um) now puts about 0.5 uA into
 node A alone. On the plateau this lifts A 25 mV above B, far beyond the
 OTA's offset, so the loop climbs until the diodes conduct. At the operating
 point it raises ibf by 1.2%, which R0 takes back (1.114 kohm). The start-up
-settles in 1.4 to 1.8 us at the five corners (signoff run of
-signoff/hb_bias.toml, extracted).
+settles in 1.9 to 2.4 us at the five corners with the 3 pF below (signoff
+run of signoff/hb_bias.toml, extracted).
 
 With the cell extracted the bandgap loop kept only 60.3 degrees at
 ff_3v6_m40c_wcs (bgloop bench), so its OTA output capacitor went from 2 pF
