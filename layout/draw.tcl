@@ -1,8 +1,25 @@
 # ----------------------------------------------------------------------------
 # draw.tcl : drawing procedures shared by the cell scripts
 # ----------------------------------------------------------------------------
-# Each cell script sets bus_w, bus_gap and strap_w before it calls bus,
-# next_bus or strap.
+# Each cell script sets strap_w and strap_gap after it sources this file,
+# and may set any of the placement values below again.
+
+# ----------------------------------------------------------------------------
+# Placement (um)
+# ----------------------------------------------------------------------------
+
+set unit_gap       0.34
+set res_gap        0.6
+set bus_w          1.0
+set bus_gap        0.5
+set gate_bus_w     0.5
+set ring_w         0.8
+set ring_clear     1.2
+set well_margin    1.0
+
+# ----------------------------------------------------------------------------
+# Primitives
+# ----------------------------------------------------------------------------
 
 proc snap {value} {
     return [expr {round($value * 200.0) / 200.0}]
@@ -84,11 +101,11 @@ proc span {boxes} {
     return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
-# Metal2 from a device column onto a Metal3 bus
-proc column_to_bus {xc y bus} {
+# Metal2 from a device column onto a Metal3 bus, or a Metal1 one with via1
+proc column_to_bus {xc y bus {via via2}} {
     lassign $bus y1 y2
     vstrip m2 $xc 0.3 [expr {min($y, $y1)}] [expr {max($y, $y2)}]
-    vstrip via2 $xc 0.3 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
+    vstrip $via $xc 0.3 [expr {$y1 + 0.1}] [expr {$y2 - 0.1}]
 }
 
 # Resistor end (side 1 top, -1 bottom) up to Metal4, which then runs onto
@@ -278,4 +295,295 @@ proc row_top {row} {
         lappend top [lindex $bbox 3]
     }
     return [tcl::mathfunc::max {*}$top]
+}
+
+# ----------------------------------------------------------------------------
+# Structures
+# ----------------------------------------------------------------------------
+
+# substrate ties of the given width all round the box x1 y1 x2 y2
+proc guard_ring {x1 y1 x2 y2 width} {
+    tap [expr {$x1 - $width}] [expr {$y1 - $width}] [expr {$x2 + $width}] $y1
+    tap [expr {$x1 - $width}] $y2 [expr {$x2 + $width}] [expr {$y2 + $width}]
+    tap [expr {$x1 - $width}] $y1 $x1 $y2
+    tap $x2 $y1 [expr {$x2 + $width}] $y2
+}
+
+# bus joined to the left side of the guard ring on Metal2 and Metal3
+proc ring_to_bus {ring_x1 width bus bus_x1} {
+    lassign $bus y1 y2
+    rect m3 [expr {$ring_x1 - $width}] $y1 $bus_x1 $y2
+    rect m2 [expr {$ring_x1 - $width}] $y1 [expr {$ring_x1 + 1.1}] $y2
+    rect via1 [expr {$ring_x1 - $width + 0.1}] [expr {$y1 + 0.2}] [expr {$ring_x1 - 0.1}] [expr {$y2 - 0.2}]
+    rect via2 [expr {$ring_x1 + 0.4}] [expr {$y1 + 0.2}] [expr {$ring_x1 + 1.0}] [expr {$y2 - 0.2}]
+}
+
+# Row of devices drawn with topc 1 under a Metal1 gate bus. Sources run
+# down on Metal1 to edge, and drains run on Metal2 along the finger onto
+# a bus above or below the row, each drain given as {bus via}. A device
+# with an entry in gates takes its gate from that Metal3 bus instead.
+# Parts without a drain are dummies, shorted down to edge. Returns the
+# x span of the devices, which the gate bus covers.
+proc mirror_row {row parts diff_y edge gate_bus drains {gates {}}} {
+    set active {}
+    foreach {name part} $parts {
+        set bbox [dict get $row $name]
+        set top  [expr {$diff_y + [dict get $part w]}]
+        if {![dict exists $drains $name]} {
+            rect m1 [lindex $bbox 0] $edge [lindex $bbox 2] [expr {$top + 0.3}]
+            continue
+        }
+        lappend active $bbox
+        set nf [dict get $part nf]
+        set x1 [expr {[lindex $bbox 0] + 0.15}]
+        set x2 [expr {[lindex $bbox 2] - 0.15}]
+
+        if {[dict exists $gates $name]} {
+            set xc [column_x $bbox $nf 1]
+            rect m1 $x1 [expr {$top + 0.14}] $x2 [expr {$top + 0.64}]
+            vstrip via1 $xc 0.3 [expr {$top + 0.24}] [expr {$top + 0.54}]
+            column_to_bus $xc [expr {$top + 0.19}] [dict get $gates $name]
+        } else {
+            rect m1 $x1 [expr {$top + 0.14}] $x2 [lindex $gate_bus 0]
+        }
+
+        lassign [dict get $drains $name] bus via
+        set y [expr {[lindex $bus 0] > $top ? $diff_y + 0.03 : $top - 0.03}]
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xc [column_x $bbox $nf $k]
+            if {$k % 2} {
+                vstrip m1 $xc 0.3 $edge [expr {$top - 0.07}]
+            } else {
+                column_to_bus $xc $y $bus $via
+            }
+        }
+    }
+    set devices_x [span [list [lindex $active 0] [lindex $active end]]]
+    rect m1 [expr {[lindex $devices_x 0] + 0.15}] [lindex $gate_bus 0] [expr {[lindex $devices_x 1] - 0.15}] [lindex $gate_bus 1]
+    return $devices_x
+}
+
+# Resistors a and b as two strips of half width each, placed A B B A
+# between the dummies ${dummy}_l and ${dummy}_r
+proc resistor_row {y w l gap dummy a b} {
+    set strip [rppd [expr {$w / 2.0}] $l 1]
+    set blank [rppd [expr {$w / 2.0}] $l 0]
+    return [place_row $y $gap [list ${dummy}_l $blank ${a}_a $strip ${b}_a $strip \
+        ${b}_b $strip ${a}_b $strip ${dummy}_r $blank]]
+}
+
+# strip ends of a resistor_row down and up onto their buses
+proc resistor_drops {row a b a_bottom b_bottom a_top b_top} {
+    foreach name [list ${a}_a ${b}_a ${b}_b ${a}_b] bottom [list $a_bottom $b_bottom $b_bottom $a_bottom] \
+            top [list $a_top $b_top $b_top $a_top] {
+        set bbox [dict get $row $name]
+        res_drop $bbox -1 $bottom
+        res_drop $bbox 1 $top
+    }
+}
+
+# Input pair of M1 (a) and M2 (b) in two rows of two-finger units with a
+# shared source, a dummy unit at each end. Row 2 is row 1 reversed, so
+# both devices have their centroid at the middle of the array. Every
+# unit has gate contacts at both ends, but a units join the gate bus
+# above their row and b units the one below. Row 1 sources land on sp
+# and sn below it, the row 2 drains on outp and outn above it.
+#
+# Metal2 straps beside the rows join the gate buses and the buses between
+# the rows to the outer ones: inp, outp, sp on the left and inn, outn, sn
+# on the right, innermost first.
+#
+# Returns a dict of outp_top, outn_top, active (x span of the units),
+# dummies (left and right box of each row), left and right (strap
+# centres), reach and mid (outer edges of the sp, sn and outp, outn
+# straps), gate_a and gate_b (each row's gate bus).
+proc pair_array {row1_y w l fingers gap sp_bus sn_bus} {
+    set unit   [mos $w $l 2 {topc 1 botc 1 viasrc 100 viadrn 100}]
+    set dummy  [mos $w $l 2 {topc 1 botc 1 viasrc 0 viadrn 0}]
+    set unit_h [expr {$w + 0.74}]
+
+    set pattern {}
+    for {set i 0} {$i < $fingers / 2} {incr i} {
+        lappend pattern [expr {$i % 4 == 0 || $i % 4 == 3 ? "a" : "b"}]
+    }
+    set row2_y [expr {$row1_y + $unit_h + 6.0}]
+
+    set outp_mid [bus [expr {$row1_y + $unit_h + 0.2}]]
+    set outn_mid [next_bus $outp_mid]
+    set sp_mid   [next_bus $outn_mid]
+    set sn_mid   [next_bus $sp_mid]
+    set outp_top [bus [expr {$row2_y + $unit_h + 0.2}]]
+    set outn_top [next_bus $outp_top]
+
+    set drain(1,a)  $outp_mid
+    set drain(1,b)  $outn_mid
+    set source(1,a) $sp_bus
+    set source(1,b) $sn_bus
+    set drain(2,a)  $outp_top
+    set drain(2,b)  $outn_top
+    set source(2,a) $sp_mid
+    set source(2,b) $sn_mid
+
+    # unit rows
+    foreach row {1 2} y [list $row1_y $row2_y] order [list $pattern [lreverse $pattern]] {
+        set parts [list pdummy${row}_l $dummy]
+        set index 0
+        foreach side $order {
+            lappend parts u${row}_[incr index] $unit
+        }
+        lappend parts pdummy${row}_r $dummy
+        set placed [place_row $y $gap $parts]
+
+        set gate_a($row) [list [expr {$y + $unit_h + 0.18}] [expr {$y + $unit_h + 0.18 + $::gate_bus_w}]]
+        set gate_b($row) [list [expr {$y - 0.18 - $::gate_bus_w}] [expr {$y - 0.18}]]
+
+        set index 0
+        foreach side $order {
+            set bbox [dict get $placed u${row}_[incr index]]
+            set x1 [expr {[lindex $bbox 0] + 0.15}]
+            set x2 [expr {[lindex $bbox 2] - 0.15}]
+            if {$side eq "a"} {
+                rect m1 $x1 [expr {$y + $unit_h - 0.23}] $x2 [lindex $gate_a($row) 0]
+            } else {
+                rect m1 $x1 [lindex $gate_b($row) 1] $x2 [expr {$y + 0.23}]
+            }
+            foreach k {0 2} {
+                column_to_bus [column_x $bbox 2 $k] [expr {$y + 0.4}] $drain($row,$side)
+            }
+            column_to_bus [column_x $bbox 2 1] [expr {$y + $unit_h - 0.4}] $source($row,$side)
+        }
+
+        set active [span [list [dict get $placed u${row}_1] [dict get $placed u${row}_$index]]]
+        set dummies($row) [list [dict get $placed pdummy${row}_l] [dict get $placed pdummy${row}_r]]
+        foreach bbox $dummies($row) {
+            rect m1 [lindex $bbox 0] [expr {$y + 0.07}] [lindex $bbox 2] [expr {$y + $unit_h - 0.07}]
+        }
+    }
+    set pair_x [span [concat $dummies(1) $dummies(2)]]
+
+    # straps
+    set strap_w   $::strap_w
+    set strap_gap $::strap_gap
+    set pitch [expr {$strap_w + $strap_gap}]
+    for {set k 0} {$k < 3} {incr k} {
+        set left($k)  [expr {[lindex $pair_x 0] - $strap_gap - $strap_w / 2.0 - $k * $pitch}]
+        set right($k) [expr {[lindex $pair_x 1] + $strap_gap + $strap_w / 2.0 + $k * $pitch}]
+    }
+    set reach_l [expr {$left(2) - $strap_w / 2.0}]
+    set reach_r [expr {$right(2) + $strap_w / 2.0}]
+    set gate_l  [expr {$left(0) - $strap_w / 2.0}]
+    set gate_r  [expr {$right(0) + $strap_w / 2.0}]
+    set mid_l   [expr {$left(1) - $strap_w / 2.0}]
+    set mid_r   [expr {$right(1) + $strap_w / 2.0}]
+
+    foreach row {1 2} {
+        rect m1 $gate_l [lindex $gate_a($row) 0] [expr {[lindex $active 1] - 0.15}] [lindex $gate_a($row) 1]
+        rect m1 [expr {[lindex $active 0] + 0.15}] [lindex $gate_b($row) 0] $gate_r [lindex $gate_b($row) 1]
+    }
+    strap $left(0)  $gate_a(1) $gate_a(2) via1
+    strap $right(0) $gate_b(1) $gate_b(2) via1
+
+    rect m3 $mid_l [lindex $outp_mid 0] [lindex $active 1] [lindex $outp_mid 1]
+    rect m3 [lindex $active 0] [lindex $outn_mid 0] $mid_r [lindex $outn_mid 1]
+    rect m3 $reach_l [lindex $sp_mid 0] [lindex $active 1] [lindex $sp_mid 1]
+    rect m3 [lindex $active 0] [lindex $sn_mid 0] $reach_r [lindex $sn_mid 1]
+    strap $left(1)  $outp_mid $outp_top via2
+    strap $right(1) $outn_mid $outn_top via2
+    strap $left(2)  $sp_bus $sp_mid via2
+    strap $right(2) $sn_bus $sn_mid via2
+
+    return [dict create outp_top $outp_top outn_top $outn_top active $active \
+        dummies [list $dummies(1) $dummies(2)] \
+        left [list $left(0) $left(1) $left(2)] right [list $right(0) $right(1) $right(2)] \
+        reach [list $reach_l $reach_r] mid [list $mid_l $mid_r] \
+        gate_a [list $gate_a(1) $gate_a(2)] gate_b [list $gate_b(1) $gate_b(2)]]
+}
+
+# Outer sp and sn buses of a pair_array, out to the x span below that
+# feeds them, and outp and outn out to the span above
+proc pair_buses {pair sp_bus sn_bus below above} {
+    lassign [dict get $pair reach] reach_l reach_r
+    lassign [dict get $pair mid] mid_l mid_r
+    set active   [dict get $pair active]
+    set outp_top [dict get $pair outp_top]
+    set outn_top [dict get $pair outn_top]
+    rect m3 $reach_l [lindex $sp_bus 0] [expr {max([lindex $active 1], [lindex $below 1])}] [lindex $sp_bus 1]
+    rect m3 [expr {min([lindex $active 0], [lindex $below 0])}] [lindex $sn_bus 0] $reach_r [lindex $sn_bus 1]
+    rect m3 $mid_l [lindex $outp_top 0] [expr {max([lindex $active 1], [lindex $above 1])}] [lindex $outp_top 1]
+    rect m3 [expr {min([lindex $active 0], [lindex $above 0])}] [lindex $outn_top 0] $mid_r [lindex $outn_top 1]
+}
+
+# Pair dummies out to the guard ring sides x1 and x2 on Metal1, and a tap
+# across the channel between the rows, which keeps every unit within the
+# latch-up distance of a substrate tie
+proc pair_ring_ties {pair x1 x2} {
+    foreach row [dict get $pair dummies] {
+        lassign $row bbox_l bbox_r
+        set yc [expr {([lindex $bbox_l 1] + [lindex $bbox_l 3]) / 2.0}]
+        rect m1 $x1 [expr {$yc - 0.5}] [lindex $bbox_l 0] [expr {$yc + 0.5}]
+        rect m1 [lindex $bbox_r 2] [expr {$yc - 0.5}] $x2 [expr {$yc + 0.5}]
+    }
+    set channel_tap [expr {[lindex [dict get $pair gate_a] 0 1] + 0.35}]
+    tap $x1 $channel_tap $x2 [expr {$channel_tap + 0.6}]
+}
+
+# inp, inn, outp and outn of a pair_array as ports index to index + 3
+proc pair_ports {pair index} {
+    lassign [dict get $pair gate_a] gate_a1 gate_a2
+    lassign [dict get $pair gate_b] gate_b1 gate_b2
+    lassign [dict get $pair left] left0 left1
+    lassign [dict get $pair right] right0 right1
+    set outp_top [dict get $pair outp_top]
+    set outn_top [dict get $pair outn_top]
+    set strap_mid_a [expr {([lindex $gate_a1 1] + [lindex $gate_a2 0]) / 2.0}]
+    set strap_mid_b [expr {([lindex $gate_b1 1] + [lindex $gate_b2 0]) / 2.0}]
+    set gap_l       [expr {($left0 + $left1) / 2.0}]
+    set gap_r       [expr {($right0 + $right1) / 2.0}]
+    label_port inp  m2 [expr {$left0 - 0.3}] [expr {$strap_mid_a - 0.3}] [expr {$left0 + 0.3}] [expr {$strap_mid_a + 0.3}] $index
+    label_port inn  m2 [expr {$right0 - 0.3}] [expr {$strap_mid_b - 0.3}] [expr {$right0 + 0.3}] [expr {$strap_mid_b + 0.3}] [expr {$index + 1}]
+    label_port outp m3 [expr {$gap_l - 0.2}] [lindex $outp_top 0] [expr {$gap_l + 0.2}] [lindex $outp_top 1] [expr {$index + 2}]
+    label_port outn m3 [expr {$gap_r - 0.2}] [lindex $outn_top 0] [expr {$gap_r + 0.2}] [lindex $outn_top 1] [expr {$index + 3}]
+}
+
+# Metal4 straps beside the core, one a net, through every bus of the net
+# or of its _gate in the channels, innermost first on each side
+proc side_risers {core_x straps_l straps_r channels} {
+    set pitch [expr {$::strap_w + $::strap_gap}]
+    foreach side {-1 1} nets [list $straps_l $straps_r] {
+        set k 0
+        set edge [expr {$side < 0 ? [lindex $core_x 0] : [lindex $core_x 1]}]
+        foreach net $nets {
+            set xc [expr {$edge + $side * (1.0 + $::strap_gap / 2.0 + $::strap_w / 2.0 + $k * $pitch)}]
+            set buses {}
+            foreach channel $channels {
+                dict for {name bus} $channel {
+                    if {$name eq $net || $name eq "${net}_gate"} {
+                        lappend buses $bus
+                    }
+                }
+            }
+            riser $xc $buses
+            incr k
+        }
+    }
+}
+
+# PMOS well tie beside a row end (side -1 left, 1 right), joined on
+# Metal1 to the device. Returns the x span of the tie.
+proc well_tie {row parts name side} {
+    set bbox [dict get $row $name]
+    set box  [inner $bbox [dict get $parts $name]]
+    set yc   [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
+    if {$side < 0} {
+        set x2 [expr {[lindex $bbox 0] - 0.4}]
+        set x1 [expr {$x2 - 0.8}]
+        rect m1 $x2 [expr {$yc - 0.5}] [lindex $box 0] [expr {$yc + 0.5}]
+    } else {
+        set x1 [expr {[lindex $bbox 2] + 0.4}]
+        set x2 [expr {$x1 + 0.8}]
+        set nf [dict get [dict get $parts $name] nf]
+        rect m1 [expr {[column_x $box $nf $nf] - 0.1}] [expr {$yc - 0.5}] $x1 [expr {$yc + 0.5}]
+    }
+    ntap $x1 [lindex $box 1] $x2 [lindex $box 3]
+    return [list $x1 $x2]
 }
