@@ -66,28 +66,17 @@ set trip_w          2
 set trip_l          1
 
 # ----------------------------------------------------------------------------
-# Placement (um)
+# Drawing procedures and placement (um)
 # ----------------------------------------------------------------------------
 
+source [file join [file dirname [info script]] draw.tcl]
+
 set ptat_strips     6
-set unit_gap        0.34
 set well_gap        4.2
-set res_gap         0.6
 set block_gap       3.0
 set pnp_gap         0.3
 set strap_w         0.8
 set strap_gap       0.8
-set bus_w           1.0
-set bus_gap         0.5
-set ring_w          0.8
-set ring_clear      1.2
-set well_margin     1.0
-
-# ----------------------------------------------------------------------------
-# Drawing procedures
-# ----------------------------------------------------------------------------
-
-source [file join [file dirname [info script]] draw.tcl]
 
 # ----------------------------------------------------------------------------
 # Derived sizes
@@ -428,24 +417,6 @@ cap_drops $cap_box [expr {[lindex $cap_box 0] + 1.5}] [expr {[lindex $cap_box 2]
 # dummies. Every cascode unit has its own well with a tie on its right,
 # joined to its source, or to the dummy itself.
 
-proc well_tie {row parts name side} {
-    set bbox [dict get $row $name]
-    set box  [inner $bbox [dict get $parts $name]]
-    set yc   [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-    if {$side < 0} {
-        set x2 [expr {[lindex $bbox 0] - 0.4}]
-        set x1 [expr {$x2 - 0.8}]
-        rect m1 $x2 [expr {$yc - 0.5}] [lindex $box 0] [expr {$yc + 0.5}]
-    } else {
-        set x1 [expr {[lindex $bbox 2] + 0.4}]
-        set x2 [expr {$x1 + 0.8}]
-        set nf [dict get [dict get $parts $name] nf]
-        rect m1 [expr {[column_x $box $nf $nf] - 0.1}] [expr {$yc - 0.5}] $x1 [expr {$yc + 0.5}]
-    }
-    ntap $x1 [lindex $box 1] $x2 [lindex $box 3]
-    return [list $x1 $x2]
-}
-
 # A tie across the well under each row keeps every PMOS within the
 # latch-up distance of it. Its ends rise on Metal1 to the end ties.
 set well_x {}
@@ -547,23 +518,7 @@ foreach channel $channels {
     }
 }
 
-foreach side {-1 1} straps [list $straps_l $straps_r] {
-    set k 0
-    set edge [expr {$side < 0 ? [lindex $core_x 0] : [lindex $core_x 1]}]
-    foreach net $straps {
-        set xc [expr {$edge + $side * (1.0 + $strap_gap / 2.0 + $strap_w / 2.0 + $k * $pitch)}]
-        set buses {}
-        foreach channel $channels {
-            dict for {name bus} $channel {
-                if {$name eq $net || $name eq "${net}_gate"} {
-                    lappend buses $bus
-                }
-            }
-        }
-        riser $xc $buses
-        incr k
-    }
-}
+side_risers $core_x $straps_l $straps_r $channels
 
 # ----------------------------------------------------------------------------
 # Guard ring and substrate ties
@@ -577,21 +532,12 @@ set ring_x2 [expr {$bus_x2 + $ring_clear}]
 set ring_y1 0.0
 set ring_y2 [expr {max([row_top $cap_row], [stack_top $ch6], $array_y2) + $ring_clear}]
 
-tap [expr {$ring_x1 - $ring_w}] [expr {$ring_y1 - $ring_w}] [expr {$ring_x2 + $ring_w}] $ring_y1
-tap [expr {$ring_x1 - $ring_w}] $ring_y2 [expr {$ring_x2 + $ring_w}] [expr {$ring_y2 + $ring_w}]
-tap [expr {$ring_x1 - $ring_w}] $ring_y1 $ring_x1 $ring_y2
-tap $ring_x2 $ring_y1 [expr {$ring_x2 + $ring_w}] $ring_y2
+guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_w
 foreach y [list $nmos_y $core_y] {
     tap $ring_x1 [expr {$y - 1.5}] $ring_x2 [expr {$y - 0.9}]
 }
 rect m1 [expr {$cx(1,0) - 0.5}] [expr {$cy(1,2) + 2.0}] [expr {$cx(1,0) + 0.5}] $ring_y2
-
-set vss_bus [dict get $ch1 vss]
-lassign $vss_bus vss_y1 vss_y2
-rect m3 [expr {$ring_x1 - $ring_w}] $vss_y1 $bus_x1 $vss_y2
-rect m2 [expr {$ring_x1 - $ring_w}] $vss_y1 [expr {$ring_x1 + 1.1}] $vss_y2
-rect via1 [expr {$ring_x1 - $ring_w + 0.1}] [expr {$vss_y1 + 0.2}] [expr {$ring_x1 - 0.1}] [expr {$vss_y2 - 0.2}]
-rect via2 [expr {$ring_x1 + 0.4}] [expr {$vss_y1 + 0.2}] [expr {$ring_x1 + 1.0}] [expr {$vss_y2 - 0.2}]
+ring_to_bus $ring_x1 $ring_w [dict get $ch1 vss] $bus_x1
 
 # ----------------------------------------------------------------------------
 # Ports

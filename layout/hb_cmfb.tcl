@@ -38,27 +38,16 @@ set comp_w          28
 set comp_l          28
 
 # ----------------------------------------------------------------------------
-# Placement (um)
-# ----------------------------------------------------------------------------
-
-set sense_strips    4
-set shift_strips    2
-set unit_gap        0.34
-set res_gap         0.6
-set cap_gap         2.0
-set strap_w         0.8
-set strap_gap       0.8
-set bus_w           1.0
-set bus_gap         0.5
-set ring_w          0.8
-set ring_clear      1.2
-set well_margin     1.0
-
-# ----------------------------------------------------------------------------
-# Drawing procedures
+# Drawing procedures and placement (um)
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] draw.tcl]
+
+set sense_strips    4
+set shift_strips    2
+set cap_gap         2.0
+set strap_w         0.8
+set strap_gap       0.8
 
 # ----------------------------------------------------------------------------
 # Derived sizes
@@ -221,20 +210,7 @@ foreach {name top bottom} {c1 outp sense c2 outn sense c3 vctl vss} {
 set well_x {}
 foreach row [list $tail_row $pair_row] parts [list $tail_parts $pair_parts] dummies {{td_l td_r} {pd_l pd_r}} {
     foreach name $dummies side {-1 1} {
-        set bbox [dict get $row $name]
-        set box  [inner $bbox [dict get $parts $name]]
-        set yc   [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
-        if {$side < 0} {
-            set x2 [expr {[lindex $bbox 0] - 0.4}]
-            set x1 [expr {$x2 - 0.8}]
-            rect m1 $x2 [expr {$yc - 0.5}] [lindex $box 0] [expr {$yc + 0.5}]
-        } else {
-            set x1 [expr {[lindex $bbox 2] + 0.4}]
-            set x2 [expr {$x1 + 0.8}]
-            rect m1 [lindex $box 2] [expr {$yc - 0.5}] $x1 [expr {$yc + 0.5}]
-        }
-        ntap $x1 [lindex $box 1] $x2 [lindex $box 3]
-        lappend well_x $x1 $x2
+        lappend well_x {*}[well_tie $row $parts $name $side]
     }
 }
 set well_x1 [expr {[tcl::mathfunc::min {*}$well_x] - $well_margin}]
@@ -264,23 +240,7 @@ foreach channel [list $ch0 $ch1 $ch2 $ch3 $ch4] {
     }
 }
 
-foreach side {-1 1} nets [list $straps_l $straps_r] {
-    set k 0
-    foreach net $nets {
-        set edge [expr {$side < 0 ? [lindex $core_x 0] : [lindex $core_x 1]}]
-        set xc [expr {$edge + $side * (1.0 + $strap_gap / 2.0 + $strap_w / 2.0 + $k * $pitch)}]
-        set buses {}
-        foreach channel [list $ch0 $ch1 $ch2 $ch3 $ch4] {
-            dict for {name bus} $channel {
-                if {$name eq $net || $name eq "${net}_gate"} {
-                    lappend buses $bus
-                }
-            }
-        }
-        riser $xc $buses
-        incr k
-    }
-}
+side_risers $core_x $straps_l $straps_r [list $ch0 $ch1 $ch2 $ch3 $ch4]
 
 # ----------------------------------------------------------------------------
 # Guard ring and substrate ties
@@ -292,17 +252,8 @@ set ring_x2 [expr {$bus_x2 + $ring_clear}]
 set ring_y1 0.0
 set ring_y2 [expr {[row_top $cap_row] + $ring_clear}]
 
-tap [expr {$ring_x1 - $ring_w}] [expr {$ring_y1 - $ring_w}] [expr {$ring_x2 + $ring_w}] $ring_y1
-tap [expr {$ring_x1 - $ring_w}] $ring_y2 [expr {$ring_x2 + $ring_w}] [expr {$ring_y2 + $ring_w}]
-tap [expr {$ring_x1 - $ring_w}] $ring_y1 $ring_x1 $ring_y2
-tap $ring_x2 $ring_y1 [expr {$ring_x2 + $ring_w}] $ring_y2
-
-set vss_bus [dict get $ch1 vss]
-lassign $vss_bus vss_y1 vss_y2
-rect m3 [expr {$ring_x1 - $ring_w}] $vss_y1 $bus_x1 $vss_y2
-rect m2 [expr {$ring_x1 - $ring_w}] $vss_y1 [expr {$ring_x1 + 1.1}] $vss_y2
-rect via1 [expr {$ring_x1 - $ring_w + 0.1}] [expr {$vss_y1 + 0.2}] [expr {$ring_x1 - 0.1}] [expr {$vss_y2 - 0.2}]
-rect via2 [expr {$ring_x1 + 0.4}] [expr {$vss_y1 + 0.2}] [expr {$ring_x1 + 1.0}] [expr {$vss_y2 - 0.2}]
+guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_w
+ring_to_bus $ring_x1 $ring_w [dict get $ch1 vss] $bus_x1
 
 # ----------------------------------------------------------------------------
 # Ports
