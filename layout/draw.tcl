@@ -587,3 +587,30 @@ proc well_tie {row parts name side} {
     ntap $x1 [lindex $box 1] $x2 [lindex $box 3]
     return [list $x1 $x2]
 }
+
+# Strips of a row onto channel buses by net, each strip given as
+# {bottom top}: the bottom end on the channel below, the top on the one above
+proc strip_drops {row nets below above} {
+    dict for {name ends} $nets {
+        set bbox [dict get $row $name]
+        res_drop $bbox -1 [dict get $below [lindex $ends 0]]
+        res_drop $bbox 1 [dict get $above [lindex $ends 1]]
+    }
+}
+
+# dummy strips shorted on Metal1 and taken up to a bus
+proc strip_dummies {row names bus} {
+    foreach name $names {
+        set bbox [dict get $row $name]
+        rect m1 {*}$bbox
+        res_drop $bbox 1 $bus
+    }
+}
+
+# Metal3 bus ends at x as ports, each given as net, channel and index
+proc bus_ports {x ports} {
+    foreach {net channel index} $ports {
+        set bus [dict get $channel $net]
+        label_port $net m3 $x [lindex $bus 0] [expr {$x + 1.0}] [lindex $bus 1] $index
+    }
+}

@@ -322,16 +322,8 @@ for {set i 1} {$i <= 2 * $ptat_strips} {incr i} {
     }
     dict set res_nets s$i [list $bottom ${side}_high]
 }
-dict for {name ends} $res_nets {
-    set bbox [dict get $res_row $name]
-    res_drop $bbox -1 [dict get $ch5 [lindex $ends 0]]
-    res_drop $bbox 1 [dict get $ch6 [lindex $ends 1]]
-}
-foreach name {rbd_l rbd_r sd_l sd_r} {
-    set bbox [dict get $res_row $name]
-    rect m1 {*}$bbox
-    res_drop $bbox 1 [dict get $ch6 vss]
-}
+strip_drops $res_row $res_nets $ch5 $ch6
+strip_dummies $res_row {rbd_l rbd_r sd_l sd_r} [dict get $ch6 vss]
 
 # Strip k of a resistor joins k + 1 at the top for odd k and at the bottom
 # for even k, each link over its own strips only.
@@ -543,11 +535,8 @@ ring_to_bus $ring_x1 $ring_w [dict get $ch1 vss] $bus_x1
 # Ports
 # ----------------------------------------------------------------------------
 
-foreach {net channel index} [list vdd $ch3 1 vss $ch1 2 iref $ch1 3 ib1 $ch3 4 ib2 $ch3 5 \
-        ib3 $ch5 6 ibcm $ch5 7 ibf $ch4 8 bgo $ch4 9 bgi $ch0 10] {
-    set bus [dict get $channel $net]
-    label_port $net m3 $bus_x1 [lindex $bus 0] [expr {$bus_x1 + 1.0}] [lindex $bus 1] $index
-}
+bus_ports $bus_x1 [list vdd $ch3 1 vss $ch1 2 iref $ch1 3 ib1 $ch3 4 ib2 $ch3 5 \
+    ib3 $ch5 6 ibcm $ch5 7 ibf $ch4 8 bgo $ch4 9 bgi $ch0 10]
 
 # ----------------------------------------------------------------------------
 # Output

@@ -165,16 +165,8 @@ set res_nets {
     r3_a {rtop t1}   r3_b {vref t1}   r4   {s1 t1}     r5   {s2 t1}
 }
 set res_buses [dict merge $ch3 $ch4]
-dict for {name ends} $res_nets {
-    set bbox [dict get $res_row $name]
-    res_drop $bbox -1 [dict get $ch3 [lindex $ends 0]]
-    res_drop $bbox 1 [dict get $ch4 [lindex $ends 1]]
-}
-foreach name {rd_1 rd_2 rd_3 rd_4} {
-    set bbox [dict get $res_row $name]
-    rect m1 {*}$bbox
-    res_drop $bbox 1 [dict get $ch4 vss]
-}
+strip_drops $res_row $res_nets $ch3 $ch4
+strip_dummies $res_row {rd_1 rd_2 rd_3 rd_4} [dict get $ch4 vss]
 
 # internal nodes of the resistors, each over its own strips only
 foreach {bus strips} {t1 {a_1 a_4} t1 {a_5 a_8} t1 {r3_a r3_b} t1 {r4 r5}
@@ -259,10 +251,7 @@ ring_to_bus $ring_x1 $ring_w [dict get $ch1 vss] $bus_x1
 # Ports
 # ----------------------------------------------------------------------------
 
-foreach {net channel index} [list vdd $ch2 1 vss $ch1 2 outp $ch4 3 outn $ch4 4 vctl $ch4 5 ibcm $ch1 6] {
-    set bus [dict get $channel $net]
-    label_port $net m3 $bus_x1 [lindex $bus 0] [expr {$bus_x1 + 1.0}] [lindex $bus 1] $index
-}
+bus_ports $bus_x1 [list vdd $ch2 1 vss $ch1 2 outp $ch4 3 outn $ch4 4 vctl $ch4 5 ibcm $ch1 6]
 
 # ----------------------------------------------------------------------------
 # Output
