@@ -382,21 +382,13 @@ proc resistor_drops {row a b a_bottom b_bottom a_top b_top} {
     }
 }
 
-# Input pair of M1 (a) and M2 (b) in two rows of two-finger units with a
-# shared source, a dummy unit at each end. Row 2 is row 1 reversed, so
-# both devices have their centroid at the middle of the array. Every
-# unit has gate contacts at both ends, but a units join the gate bus
-# above their row and b units the one below. Row 1 sources land on sp
-# and sn below it, the row 2 drains on outp and outn above it.
-#
-# Metal2 straps beside the rows join the gate buses and the buses between
-# the rows to the outer ones: inp, outp, sp on the left and inn, outn, sn
-# on the right, innermost first.
-#
-# Returns a dict of outp_top, outn_top, active (x span of the units),
-# dummies (left and right box of each row), left and right (strap
-# centres), reach and mid (outer edges of the sp, sn and outp, outn
-# straps), gate_a and gate_b (each row's gate bus).
+# Input pair of M1 (a) and M2 (b): two rows of two-finger units with a
+# shared source and a dummy unit at each end. Row 2 is row 1 reversed, so
+# both devices have their centroid at the middle. a units join the gate
+# bus above their row and b units the one below. Metal2 straps beside the
+# rows carry inp, outp and sp on the left and inn, outn and sn on the
+# right, innermost first. Returns a dict with the keys outp_top,
+# outn_top, active, dummies, left, right, reach, mid, gate_a and gate_b.
 proc pair_array {row1_y w l fingers gap sp_bus sn_bus} {
     set unit   [mos $w $l 2 {topc 1 botc 1 viasrc 100 viadrn 100}]
     set dummy  [mos $w $l 2 {topc 1 botc 1 viasrc 0 viadrn 0}]
