@@ -270,3 +270,19 @@ With the cell extracted the bandgap loop kept only 60.3 degrees at
 ff_3v6_m40c_wcs (bgloop bench), so its OTA output capacitor went from 2 pF
 to 3 pF, which gives 68.5 degrees at ff_3v6_m40c and 76.3 degrees at
 ss_3v0_85c (bgloop, extracted).
+
+14 Operating points lost at crossed corners
+===========================================
+
+With the bandgap in hb_bias and the drawn cells extracted, the first `make
+crossed` run found no operating point for the function and testmode
+benches at ff_3v6_m40c_wcs and fs_3v0_m40c (gmin stepping, source stepping
+and the transient fallback all failed), and the powerup bench's closing
+operating point at fs_3v0_m40c gave no figure. The same decks converged on
+the schematics. A nodeset of every bias node did not solve every case.
+The shunt that every signoff simulation adds from each node to ground was
+lowered from 1 Tohm to 1 Gohm, after which each of these decks converged by
+dynamic gmin stepping, with ibf within 0.3% of the schematic's value at
+ff_3v6_m40c_wcs (signoff sim, operating points). The shunt draws at most
+3.6 nA from a node, against 12.5 uA in the bandgap's OTA branches. This is a
+guard against the simulator, and the circuit is unchanged.

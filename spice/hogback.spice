@@ -9,9 +9,6 @@
 + tclk trst_n tmode tsel1 tsel0
 
 * bias, with the bandgap loop closed at bgo (the bgloop bench opens it there)
-* Newton starts the bias lines near their diode voltages. Without this, gmin
-* and source stepping both failed at ff_3v6_m40c_wcs in the testmode bench.
-.nodeset v(ib1)=0.9 v(ib2)=0.9 v(ib3)=1.0 v(ibcm)=1.0 v(ibf)=0.9
 xbias   vdd vss iref ib1 ib2 ib3 ibcm ibf bgo bgo           hb_bias
 
 * signal path
