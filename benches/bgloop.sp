@@ -2,6 +2,7 @@
 
 .include ../spice/hogback.spice
 .include harness.spice
+.include ../spice/bias_nodeset.spice
 
 .param vinject=1 iinject=0
 

@@ -19,17 +19,20 @@ over the return differences F = 1 + gm Rs (Feedback Linearization of RF Power
 Amplifiers, chapter 2). Stages 1 and 2 are biased from a constant-gm core
 whose NMOS side is cascoded, stage 3 and the common-mode amplifier from
 cascoded copies of a 50 uA reference. A bandgap current generator sets the
-level of stage 3's input through a bleed in stage 2 (section 4.1). A common-mode loop with a switch-replica reference
-steers part of stage 3's tail. In test mode a tester drives the input
-through an rppd attenuator and reads each stage's output at DC on a
-differential test bus.
+level of stage 3's input through a bleed in stage 2 (section 4.1). A
+common-mode loop with a switch-replica reference steers part of stage 3's
+tail. In test mode a tester drives the input through an rppd attenuator and
+reads each stage's output at DC on a differential test bus. The signal path
+and its bias (hb_stage1, hb_stage2, hb_stage3, hb_cmfb and hb_bias) are
+drawn, and every figure of the whole amplifier below is simulated with
+those five cells extracted (capacitance only).
 
 Every figure below names the run that made it and whether it is a model,
 schematic or extracted figure. "Whole run" means one whole
 `signoff run signoff/hogback.toml` on the sources of this release, in which
-hb_stage1 was simulated extracted from its layout (capacitance only) and
-every other cell from its schematic. Worst figures are over the five locked
-corners, and typical figures are at tt_3v3_27c.
+the five drawn cells were simulated extracted from their layouts
+(capacitance only) and every other cell from its schematic. Worst figures
+are over the five locked corners, and typical figures are at tt_3v3_27c.
 
 2 Pins
 ======

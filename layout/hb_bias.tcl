@@ -54,16 +54,8 @@ set ptat_w          1
 set ptat_l          189
 set zero_w          1
 set zero_l          23.1
-set sense_w         4
-set sense_l         4
-set sense_diode_w   4
-set sense_diode_l   2
-set threshold_w     1
-set threshold_l     2
 set inject_w        0.5
 set inject_l        6
-set trip_w          2
-set trip_l          1
 
 # ----------------------------------------------------------------------------
 # Drawing procedures and placement (um)
@@ -125,8 +117,7 @@ load hb_bias -silent
 set load_unit [nmos_part [expr {double($load_w) / $load_fingers}] $load_l 1]
 set load_dummy [nmos_dummy [expr {double($load_w) / $load_fingers}] $load_l]
 set nmos_parts [list \
-    m33 [nmos_part $sense_diode_w $sense_diode_l 1] m34 [nmos_part $sense_diode_w $sense_diode_l 1] \
-    m36 [nmos_part $trip_w $trip_l 1] m17 [nmos_part $release_w $release_l 1] \
+    m17 [nmos_part $release_w $release_l 1] \
     m18 [nmos_part $kick_w $kick_l 1] m1 [nmos_part $input_w $input_l 1] \
     m2 [nmos_part $input_w $input_l 1] m27 [nmos_part $second_w $second_l 1] \
     m19 [nmos_part [expr {double($cascode_w) / $cascode_fingers}] $cascode_l $cascode_fingers] \
@@ -135,19 +126,18 @@ set nmos_parts [list \
 set nmos_nets {
     m1    {iref iref vss}       m2    {pg2 iref vss}
     m17   {st nc vss}           m18   {pc st vss}
-    m27   {bgg bgi vss}         m33   {bgs bgs vss}
-    m34   {bgk bgs vss}         m36   {bgg bgk vss}
+    m27   {bgg bgi vss}
     m19   {nc2 nc2 nc}          m20   {pc nc2 d12}
     ld_l  {vss "" ""}           ld_r  {vss "" ""}
     m25_a {bgd bgd vss}         m25_b {bgd bgd vss}
     m26_a {bgo bgd vss}         m26_b {bgo bgd vss}
 }
 
-set ch0 [bus_stack $ring_clear {bgi iref nc st bgk bgs nc2 bgd}]
+set ch0 [bus_stack $ring_clear {bgi iref nc st nc2 bgd}]
 set nmos_y [expr {[stack_top $ch0] + 2.0}]
 set nmos_row [place_row $nmos_y $unit_gap $nmos_parts]
 set ch1 [bus_stack [expr {[row_top $nmos_row] + 1.0}] \
-    {vss iref pg2 st bgs bgk bgg bgd bgo nc2 pc nc d12 nc_gate}]
+    {vss iref pg2 st bgg bgd bgo nc2 pc nc d12 nc_gate}]
 
 # ----------------------------------------------------------------------------
 # Constant-gm core
@@ -185,7 +175,7 @@ set ref_dummy  [pmos_dummy $tail_w $ref_l]
 set mirror_unit  [pmos_part [expr {double($mirror_w) / $mirror_fingers}] $mirror_l 2]
 set mirror_dummy [pmos_dummy [expr {double($mirror_w) / $mirror_fingers}] $mirror_l]
 set output_unit  [pmos_part [expr {double($output_w) / $output_fingers}] $output_l $output_fingers]
-set upper_parts [list ed_l $ref_dummy m35 [pmos_part $threshold_w $threshold_l 1] \
+set upper_parts [list ed_l $ref_dummy \
     m37 [pmos_part $inject_w $inject_l 1] m16 [pmos_part $pullup_w $pullup_l 1] \
     rd_l $ref_dummy m3_a $ref_unit m7_a $ref_unit m9_a $ref_unit \
     m21 [pmos_part $tail_w $tail_l 1] m9_b $ref_unit m7_b $ref_unit m3_b $ref_unit rd_r $ref_dummy \
@@ -199,7 +189,7 @@ set upper_nets {
     m7_a  {y3 pg1_gate vdd}     m7_b  {y3 pg1_gate vdd}
     m9_a  {y4 pg1_gate vdd}     m9_b  {y4 pg1_gate vdd}
     m21   {y5 pg1_gate vdd}
-    m16   {st pg1_gate vdd}     m35   {bgk pg1_gate vdd}
+    m16   {st pg1_gate vdd}
     m37   {bga_gate pg1_gate vdd}
     md_l  {vdd "" ""}           md_r  {vdd "" ""}
     m13_a {pc pc_gate vdd}      m13_b {pc pc_gate vdd}
@@ -212,7 +202,7 @@ set upper_nets {
 set upper_y [expr {[stack_top $ch2] + 1.2}]
 set upper_row [place_row $upper_y $unit_gap $upper_parts]
 set ch3 [bus_stack [expr {[row_top $upper_row] + 1.0}] \
-    {vdd pg1 y3 y4 y5 st bgk pc nc2 ib1 ib2 bgg_gate bga_gate bgb_gate}]
+    {vdd pg1 y3 y4 y5 st pc nc2 ib1 ib2 bgg_gate bga_gate bgb_gate}]
 
 # ----------------------------------------------------------------------------
 # Bandgap branches and OTA pair
@@ -224,7 +214,7 @@ set branch_unit  [pmos_part [expr {double($branch_w) / $branch_fingers}] $branch
 set branch_dummy [pmos_dummy [expr {double($branch_w) / $branch_fingers}] $branch_l]
 set pair_unit  [pmos_part [expr {double($pair_w) / $pair_fingers}] $pair_l [expr {$pair_fingers / 2}]]
 set pair_dummy [pmos_dummy [expr {double($pair_w) / $pair_fingers}] $pair_l]
-set lower_parts [list gd_l $branch_dummy m32 [pmos_part $sense_w $sense_l 1] \
+set lower_parts [list gd_l $branch_dummy \
     bd_l $branch_dummy m28_a $branch_unit m29_a $branch_unit m30_a $branch_unit \
     m31_a $branch_unit m31_b $branch_unit m30_b $branch_unit m29_b $branch_unit m28_b $branch_unit \
     bd_r $branch_dummy pd_l $pair_dummy m23_a $pair_unit m24_a $pair_unit m24_b $pair_unit m23_b $pair_unit pd_r $pair_dummy]
@@ -235,7 +225,6 @@ set lower_nets {
     m29_a {bga bgg_gate vdd}    m29_b {bga bgg_gate vdd}
     m30_a {bgb bgg_gate vdd}    m30_b {bgb bgg_gate vdd}
     m31_a {ibf bgg_gate vdd}    m31_b {ibf bgg_gate vdd}
-    m32   {bgs bgg_gate vdd}
     pd_l  {vdd "" ""}           pd_r  {vdd "" ""}
     m23_a {bgd bga_gate bgt}    m23_b {bgd bga_gate bgt}
     m24_a {bgo bgb_gate bgt}    m24_b {bgo bgb_gate bgt}
@@ -244,7 +233,7 @@ set lower_nets {
 set lower_y [expr {[stack_top $ch3] + 1.2}]
 set lower_row [place_row $lower_y $unit_gap $lower_parts]
 set ch4 [bus_stack [expr {[row_top $lower_row] + 1.0}] \
-    {vdd bgg bga bgb ibf bgd bgo bgt bgs pg2_gate}]
+    {vdd bgg bga bgb ibf bgd bgo bgt pg2_gate}]
 
 # ----------------------------------------------------------------------------
 # Cascodes
@@ -473,19 +462,18 @@ dict for {net names} $nets {
     if {$count < 2} {
         continue
     }
-    if {$net in {vss bgc bgk bgs st} || [llength $straps_l] <= [llength $straps_r]} {
+    if {$net in {vss bgc st} || [llength $straps_l] <= [llength $straps_r]} {
         lappend straps_l $net
     } else {
         lappend straps_r $net
     }
 }
 
-# The start-up nets carry a few uA, and the wiring capacitance of a
-# full-width bus held the bandgap on its low-current plateau for over
-# 10 us. Their buses stop past their own devices.
+# The core's start-up net carries a few uA, so its bus stops past its own
+# devices rather than running the full width.
 set all_boxes [dict merge $nmos_row $upper_row $lower_row]
 set short_ends [dict create]
-foreach {net devices} {bgk {m34 m36 m35} bgs {m33 m34 m32} st {m17 m18 m16}} {
+foreach {net devices} {st {m17 m18 m16}} {
     set boxes {}
     foreach name $devices {
         lappend boxes [dict get $all_boxes $name]

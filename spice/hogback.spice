@@ -9,6 +9,7 @@
 + tclk trst_n tmode tsel1 tsel0
 
 * bias, with the bandgap loop closed at bgo (the bgloop bench opens it there)
+.include bias_nodeset.spice
 xbias   vdd vss iref ib1 ib2 ib3 ibcm ibf bgo bgo           hb_bias
 
 * signal path

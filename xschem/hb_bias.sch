@@ -225,36 +225,6 @@ C {sg13g2_pr/rppd.sym} 0 2200 0 0 {name=R4 w=1u l=23.1u model=rppd body=vss spic
 C {lab_pin.sym} 0 2170 0 0 {name=l147 sig_type=std_logic lab=bgb}
 C {lab_pin.sym} 0 2230 0 0 {name=l148 sig_type=std_logic lab=bgc}
 T {R2 6.0 kohm, VT ln 8 / R2 part, sets the zero tc} 60 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 2200 0 0 {name=M32 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 2170 0 0 {name=l149 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 340 2200 0 1 {name=l150 sig_type=std_logic lab=bgg}
-C {lab_pin.sym} 380 2230 0 0 {name=l151 sig_type=std_logic lab=bgs}
-C {lab_pin.sym} 380 2200 0 0 {name=l152 sig_type=std_logic lab=vdd}
-T {start-up sense, a quarter of a branch} 420 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 720 2200 0 0 {name=M33 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 2170 0 0 {name=l153 sig_type=std_logic lab=bgs}
-C {lab_pin.sym} 700 2200 0 1 {name=l154 sig_type=std_logic lab=bgs}
-C {lab_pin.sym} 740 2230 0 0 {name=l155 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 740 2200 0 0 {name=l156 sig_type=std_logic lab=vss}
-T {sense diode} 780 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 2200 0 0 {name=M34 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 2170 0 0 {name=l157 sig_type=std_logic lab=bgk}
-C {lab_pin.sym} 1060 2200 0 1 {name=l158 sig_type=std_logic lab=bgs}
-C {lab_pin.sym} 1100 2230 0 0 {name=l159 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1100 2200 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {sense mirror, sinks 6.6 uA once the branches run} 1140 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2420 0 0 {name=M35 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2390 0 0 {name=l161 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -20 2420 0 1 {name=l162 sig_type=std_logic lab=pg1}
-C {lab_pin.sym} 20 2450 0 0 {name=l163 sig_type=std_logic lab=bgk}
-C {lab_pin.sym} 20 2420 0 0 {name=l164 sig_type=std_logic lab=vdd}
-T {start-up threshold, 3 uA from the reference, trips near 12 uA a branch} 60 2370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 2420 0 0 {name=M36 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 2390 0 0 {name=l165 sig_type=std_logic lab=bgg}
-C {lab_pin.sym} 340 2420 0 1 {name=l166 sig_type=std_logic lab=bgk}
-C {lab_pin.sym} 380 2450 0 0 {name=l167 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 380 2420 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {start-up kick on the branch gate} 420 2370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 3080 0 0 {name=M37 l=6u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3050 0 0 {name=l300 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 3080 0 1 {name=l301 sig_type=std_logic lab=pg1}

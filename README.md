@@ -89,8 +89,6 @@ were caught in the run above.
 | stage1_rs_length | hb_stage1's degeneration at stage 2's length, schematic and layout (model gain 23.47 to 22.02 dB at tt_3v3_27c) | row gain |
 | no_break_cycle | break-before-make term of hb_testctrl removed | row logic_bench |
 
-The layout fault mirror_column_short of signoff/hb_stage1.toml is caught by
-LVS.
 
 Ten crossed corners, which put slow devices against low-resistance passives,
 fast devices hot at the low supply and typical devices against either passive
@@ -105,179 +103,51 @@ time (20 seeds each), are stage 3 (0.76 mV), stage 1's loads (0.55 mV) and
 stage 1's pair (0.51 mV), then stage 2 (0.37 mV) and stage 1's degeneration
 (0.16 mV).
 
-## Input stage layout
+## Drawn cells
 
-hb_stage1 is drawn in Magic by layout/hb_stage1.tcl with the kit's device
-generators (PNG in doc/hb_stage1_layout.png). The input pair M1 and M2 is
-placed in two rows of two-finger units, the second row the first reversed,
-so both devices share one centroid, with a dummy unit at each row end. R3
-and R4, then R1 and R2, are each split into two parallel strips of half
-width and placed A B B A between two dummies. The tail mirror has M4
-between the two halves of M3. A substrate ring and a tap between the pair
-rows tie the substrate to vss. The device sizes are the variables at the
-top of the script, which must be kept equal to the schematic.
+The signal path and its bias are drawn in Magic, each cell by its own
+script in layout/ with the kit's device generators, on the procedures of
+layout/draw.tcl. The device sizes are the variables at the top of each
+script and must be kept equal to the schematic. Each cell has a substrate
+ring to vss and every port labelled on metal. Magic writes rppd without
+EXTBlock (111/0), which the kit's decks need to see a resistor, so
+layout/extblock.py adds it to the GDS. A PNG of each cell is in doc/.
 
-The layout's sign-off is signoff/hb_stage1.toml (kind analog, five locked
-corners). Its row is the stage's input-referred noise at 1 MHz, with its
-bias from hb_bias and hb_stage2 as its load. The rest of the chain is
-budgeted at 3.8 nV/rtHz at the slow hot corner, which leaves 7.0 nV/rtHz
-of the specification's 8 nV/rtHz for the input stage. The table below gives
-the figures of one whole `signoff run signoff/hb_stage1.toml` on the sources
-of this commit (SIGNOFF PASS), extracted with capacitance only.
+The matching of each cell is given below.
 
-| Figure | Limit | Result |
-|---|---|---|
-| DRC (kit's KLayout deck) | no errors | none |
-| LVS (Magic and netgen) | match | match |
-| Area | | 8501 um2 |
-| Stage noise at 1 MHz, tt_3v3_27c | at most 7.0 nV/rtHz | 3.12 nV/rtHz |
-| Stage noise at 1 MHz, ss_3v0_m40c | at most 7.0 nV/rtHz | 2.87 nV/rtHz |
-| Stage noise at 1 MHz, ss_3v0_85c | at most 7.0 nV/rtHz | 3.64 nV/rtHz |
-| Stage noise at 1 MHz, ff_3v6_m40c | at most 7.0 nV/rtHz | 2.58 nV/rtHz |
-| Stage noise at 1 MHz, sf_3v6_m40c | at most 7.0 nV/rtHz | 2.74 nV/rtHz |
+| Cell | Matching |
+|---|---|
+| hb_stage1 | pair in two rows of two-finger units, the second row reversed, dummy units at the row ends; loads and degeneration split into half-width strips A B B A between dummies; M4 between the two halves of M3 |
+| hb_stage2 | as hb_stage1; M6 between two halves of the 45-finger bleed M7, with M5 beside M4 in the tail row |
+| hb_stage3 | pair as hb_stage1, with its units 1 um apart to cut the coupling of facing drains; tails in one row M3 M4 M5 M6 M4 M3, M7, then mirrored, so every tail has its centroid at the middle; loads A B B A between dummies |
+| hb_cmfb | sense resistors four strips in series each, A B B A A B B A between dummies; bypass capacitors side by side; error pair, NMOS mirror and tails in halves A B B A |
+| hb_bias | core M11 and M12 as 40 two-finger units, B B A B B eight times between dummies; reference and its copies in one row with dummies, cascodes in the same order, each in its own well; R2 and R3 six strips each, interleaved; pnpMPA diodes in a 3 x 3 array with Q1 in the middle; OTA pair and mirror A B B A |
 
-signoff/hogback.toml simulates the extracted stage in every whole-amplifier
-row, as it does hb_stage3.
+Each cell is signed off by its own configuration, signoff/CELL.toml of
+kind analog, which includes the locked corner file signoff/drawn.limits.toml
+and holds one row that the cell's capacitance-only extraction can move. The
+limits come from the budgets of the drawn macro. With stage 1's pole near
+155 MHz, a stage 2 pole of 120 MHz and a stage 3 bandwidth of 60 MHz keep
+the cascade near 46 MHz, against the 45 MHz that the drawn macro must keep.
+The rest of the chain is budgeted at 3.8 nV/rtHz at the slow hot corner,
+which leaves 7.0 nV/rtHz of the specification's 8 nV/rtHz for the input
+stage. The table below gives the figures of one `make check` run on commit
+69d9c45, whose circuits and layouts are those of this release, extracted
+with capacitance only. Every cell gave SIGNOFF PASS with zero DRC errors (the kit's KLayout deck) and an
+LVS match (Magic and netgen).
 
-Magic writes rppd without EXTBlock (111/0), which the kit's decks need to
-see a resistor, so layout/extblock.py adds it to the GDS. The planted layout
-fault tests/faults/mirror_column_short.patch leaves columns of the tail
-mirror unconnected, and LVS catches it.
+| Cell | Area | Row | Limit | Worst, extracted | at | tt_3v3_27c |
+|---|---|---|---|---|---|---|
+| hb_stage1 | 8501 um2 | input-referred noise at 1 MHz, hb_bias and hb_stage2 around it | at most 7.0 nV/rtHz | 3.64 nV/rtHz | ss_3v0_85c | 3.12 nV/rtHz |
+| hb_stage2 | 11854 um2 | pole driving hb_stage3, from hb_stage1's outputs | at least 120 MHz | 253.8 MHz | ss_3v0_85c | 286.9 MHz |
+| hb_stage3 | 4436 um2 | bandwidth from stage 2's outputs to the switch quad | at least 60 MHz | 64.8 MHz | ss_3v0_85c | 74.2 MHz |
+| hb_cmfb | 13155 um2 | common-mode loop phase margin with hb_stage3 and the quad | at least 60 deg | 66.1 deg | ff_3v6_m40c | 71.5 deg |
+| hb_bias | 38301 um2 | start-up of ib1 and ibf from a 1 us ramp of vdd and iref | at most 10 us | 2.39 us | ss_3v0_m40c | 2.25 us |
 
-## Output stage layout
-
-hb_stage3 is drawn by layout/hb_stage3.tcl in the same way (PNG in
-doc/hb_stage3_layout.png). The pair M1 and M2 is placed as in stage 1, with
-its units 1 um apart because neighbouring drains of the two devices face
-each other and their coupling loads both outputs. The tails sit in one row
-that reads the same from both ends (M3 M4 M5 M6 M4 M3, M7, then the mirror
-image), with a dummy finger at each end, so every tail has its centroid at
-the middle. The loads R1 and R2 are split and placed A B B A between two
-dummies, and R3 has a dummy at each end. The tail buses reach the pair's
-source buses on Metal4, clear of R3.
-
-The row of signoff/hb_stage3.toml is the stage's bandwidth from stage 2's
-outputs to the switch quad, with stage 2 and its bias from hb_bias in front
-and hb_cmfb closing the common mode. With stage 1's pole near 155 MHz and
-stage 2's at 120 MHz or more, 60 MHz here keeps the cascade above the 45
-MHz the drawn macro needs. The table below gives the figures of one whole
-`signoff run signoff/hb_stage3.toml` on the sources of this commit (SIGNOFF
-PASS), extracted with capacitance only.
-
-| Figure | Limit | Result |
-|---|---|---|
-| DRC (kit's KLayout deck) | no errors | none |
-| LVS (Magic and netgen) | match | match |
-| Area | | 4436 um2 |
-| Stage bandwidth, tt_3v3_27c | at least 60 MHz | 74.2 MHz |
-| Stage bandwidth, ss_3v0_m40c | at least 60 MHz | 70.1 MHz |
-| Stage bandwidth, ss_3v0_85c | at least 60 MHz | 64.8 MHz |
-| Stage bandwidth, ff_3v6_m40c | at least 60 MHz | 85.5 MHz |
-| Stage bandwidth, sf_3v6_m40c | at least 60 MHz | 77.3 MHz |
-
-## Common-mode amplifier layout
-
-hb_cmfb is drawn by layout/hb_cmfb.tcl in the same way (PNG in
-doc/hb_cmfb_layout.png). The cell is built in rows, each with its gate
-contacts below it and its drains and sources above it, and Metal3 buses
-between the rows are joined by Metal4 straps outside them. The NMOS row
-holds M9 and M10 in halves placed A B B A between two dummies, then M1, M3,
-M4 and the switch replica M2. The PMOS tails M6 and M11 are in halves placed
-A B B A with the diode M5 in the middle, and the error pair M7 and M8 in
-halves placed A B B A between two dummies. Both PMOS rows share one n-well,
-tied to vdd at each row end. The sense resistors R1 and R2 are each four
-strips in series, interleaved A B B A A B B A between two dummies, which LVS
-merges back into one device each. R3 is two strips in series, and R4 and R5
-stand side by side between two dummies. C1 and C2 stand side by side with
-C3 beside them, their top plates brought out on TopMetal1. A substrate ring
-ties the substrate to vss.
-
-The layout's sign-off is signoff/hb_cmfb.toml. Its row is the phase margin
-of the common-mode loop, from a Tian probe at vctl with hb_stage3 and the
-switch quad as load (benches/cmfb_loop.sp). The locked limit of 55 degrees
-holds with every cell from its schematic, and the drawn cell is held to 60
-degrees to leave room for its wiring. The table below gives the figures of
-one whole `signoff run signoff/hb_cmfb.toml` on the sources of this commit
-(SIGNOFF PASS), extracted with capacitance only, beside the same bench on
-the schematic.
-
-| Figure | Limit | Schematic | Extracted |
-|---|---|---|---|
-| DRC (kit's KLayout deck) | no errors | | none |
-| LVS (Magic and netgen) | match | | match |
-| Area | | | 13155 um2 |
-| Phase margin, tt_3v3_27c | at least 60 deg | 71.6 deg | 70.8 deg |
-| Phase margin, ss_3v0_m40c | at least 60 deg | 67.9 deg | 67.4 deg |
-| Phase margin, ss_3v0_85c | at least 60 deg | 75.3 deg | 74.3 deg |
-| Phase margin, ff_3v6_m40c | at least 60 deg | 65.4 deg | 65.1 deg |
-| Phase margin, sf_3v6_m40c | at least 60 deg | 65.9 deg | 65.6 deg |
-| Crossover, tt_3v3_27c | | 14.6 MHz | 13.6 MHz |
-| Crossover, ss_3v0_m40c | | 16.5 MHz | 15.3 MHz |
-| Crossover, ss_3v0_85c | | 10.5 MHz | 9.8 MHz |
-| Crossover, ff_3v6_m40c | | 21.8 MHz | 20.1 MHz |
-| Crossover, sf_3v6_m40c | | 19.6 MHz | 18.1 MHz |
-
-signoff/hogback.toml simulates the extracted cell in every whole-amplifier
-row. The planted fault replica_shift_length shortens the shift resistor R3
-in both the schematic and the layout script, so it changes the extracted
-cell that those rows simulate.
-
-## Bias layout
-
-hb_bias is drawn by layout/hb_bias.tcl in rows as hb_cmfb is (PNG in
-doc/hb_bias_layout.png). The NMOS row holds the start-up devices at its
-left end, the iref mirror, the cascodes M19 and M20, and M25 and M26 in
-halves placed A B B A between two dummies. The constant-gm core is one row
-of 40 two-finger units of M11 and M12, placed B B A B B eight times between
-two dummies, so both devices have their centroid at the middle. The first
-PMOS row holds the reference M3 and its copies M7, M9 and M21, halves placed
-about M21 between two dummies, and the core mirror with M13 and M14 in
-four units each about M15 and M5. The second holds the branch sources M28
-to M31 placed A B C D D C B A and the OTA pair M23 and M24 in halves placed
-A B B A, each group between two dummies. Both rows share one vdd n-well,
-with a well tie under each row. The cascodes M4, M8, M10 and M22 repeat
-the order of the reference row, each unit in its own well tied to its
-source. R1 stands between two dummies, and R2 and R3 are six strips in
-series each, interleaved strip by strip between two dummies. The bandgap
-diodes form a 3 x 3 array of the kit's pnpMPA with Q1 in the middle and
-the eight units of Q2 around it, and C1 stands beside them. The start-up
-nets carry a few microamperes, so their buses stop at their own devices.
-
-The row of signoff/hb_bias.toml is the start-up from a 1 us ramp of vdd
-and iref, with the real stage loads (benches/bias_startup.sp). It reports
-the time for ib1 and ibf to stay within 5% of their final values, and
-counts a dead core, or a bandgap left with no voltage across R4, as never
-settled. The table below gives the figures of the sources of this commit,
-extracted with capacitance only, beside the same bench on the schematic.
-
-| Figure | Limit | Schematic | Extracted |
-|---|---|---|---|
-| DRC (kit's KLayout deck) | no errors | | none |
-| LVS (Magic and netgen) | match | | match |
-| Area | | | 36845 um2 |
-| Start-up, tt_3v3_27c | at most 10 us | 4.4 us | 18.1 us |
-| Start-up, ss_3v0_m40c | at most 10 us | never | never |
-| Start-up, ss_3v0_85c | at most 10 us | 2.3 us | 2.8 us |
-| Start-up, ff_3v6_m40c | at most 10 us | never | never |
-| Start-up, sf_3v6_m40c | at most 10 us | never | never |
-
-At the three cold corners the bandgap stays where both diodes are off, with
-ibf near 12 uA and no voltage across R4, on the schematic as on the
-layout. The start-up trips near 12 uA a branch, which is the current that
-R2 and R3 alone draw there (0.57 to 0.63 V over 49.2 kohm), so it lets go.
-At tt_3v3_27c the same state is met on the way up and left slowly, at a
-rate set by sub-millivolt offsets of the OTA and by some 100 fF on the
-start-up nets. The start-up needs a trip between that current and the
-working one at every corner, which is a change of the schematic.
-
-signoff/hogback.toml simulates the extracted cell in every whole-amplifier
-row. With it, level_drop is 1.315 V at tt_3v3_27c (1.321 V from the
-schematic), and the ac row gives 23.01 dB and 46.6 MHz at ss_3v0_85c. The
-bgloop row at ff_3v6_m40c finds no crossover, because its operating point
-lands in the state with both diodes off (loop gain -12.9 dB at 1 kHz,
-against 61.9 degrees of margin from the schematic, whose operating point
-finds the working state). Every gauge of the headroom row resolves at
-tt_3v3_27c with the cell extracted.
+signoff/hogback.toml simulates all five cells extracted in every
+whole-amplifier row. The planted layout fault mirror_diode_drain of
+signoff/hb_stage1.toml lands the drain of the mirror diode M4 on the tail
+bus, and LVS catches it.
 
 ## Use
 
