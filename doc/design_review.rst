@@ -294,17 +294,15 @@ the generator alone on the kit and reported the findings below.
        10.4 uA, where the bleed is cut off and stage 3's input rises by
        0.39 V.
      - high
-     - A start-up senses a quarter of the branch current against 3 uA from
-       the reference and pulls the branch gate down while a branch carries
-       less than about 12 uA. That alone left a plateau with both diodes
-       off at -40 C (design failures record, section 13), so about 0.5 uA
-       from the reference now flows into node A alone, which leaves no
-       stable state short of diode conduction.
-     - Row bias_startup of signoff/hb_bias.toml (at most 10 us, 1.9 to
-       2.4 us extracted) and row startup of the whole amplifier. Both run
-       without mismatch. The 25 mV that the injected current puts between
-       the OTA's inputs on the plateau is more than 20 times the OTA's
-       offset sigma.
+     - About 0.5 uA from the reference flows into node A alone, which
+       leaves no stable state short of diode conduction and starts the
+       generator from zero. A current-sensing start-up with a 12 uA trip
+       came first and left a plateau with both diodes off at -40 C (design
+       failures record, section 13), so it was removed.
+     - Row bias_startup of signoff/hb_bias.toml (at most 10 us) and row
+       startup of the whole amplifier. Both run without mismatch. The
+       25 mV that the injected current puts between the OTA's inputs on the
+       plateau is more than 20 times the OTA's offset sigma.
    * - G2
      - With 150 fF on the OTA output the loop had 4.6 degrees of margin at
        tt and none at ff, 3.6 V, -40 C.

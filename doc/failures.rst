@@ -229,7 +229,7 @@ corner only while the whole drop from vdd stays between 1.330 V and
 moves by 0.18 V with ib2. Holding R0's drop alone was therefore not enough.
 
 hb_bias now makes ibf from a bandgap current generator (two pnpMPA diodes
-1:8, rppd resistors, an OTA and a start-up), so ibf follows 1.23 V over an
+1:8, rppd resistors and an OTA), so ibf follows 1.23 V over an
 rppd resistance. hb_stage2's bleed is 45 (ibf - 0.4 ib2), which over-cancels
 ib2 in R0 (now 1.125 kohm) by the RL2 drop, so the whole drop is ibf times a
 ratio of rppd resistors. With stages 1, 2 and 3 and hb_cmfb extracted it
@@ -244,45 +244,52 @@ The first generator had 150 fF on its OTA output and a 4 um / 2 um mirror
 load. Review showed 5 degrees of loop margin or less, a 47 mV sigma of the
 level drop from the OTA's offset, and a stable low-current state that an
 offset of a few millivolts selects at power-up. The OTA is now 40 um / 4 um
-and 16 um / 8 um with 2 pF, which gives 61.9 to 71.8 degrees (bgloop bench,
-fifteen corners, schematic), and a current-sensing start-up pulls the
-branch gate down while a branch carries less than about 12 uA.
+and 16 um / 8 um with 3 pF (section 13), and its start-up is described in
+section 13.
 
 13 Bandgap held with both diodes off
 ====================================
 
-Once hb_bias was drawn, its start-up row failed at the three -40 C corners
-(ibf at 11.6 to 12.8 uA and no voltage across R4, bias_startup bench, same
-on the schematic) and took 18 us at tt_3v3_27c on the layout. With both
-pnpMPA diodes off, nodes A and B sit on equal resistors, so the OTA sees no
+The first bandgap had a current-sensing start-up that pulled the branch
+gate down while a branch carried less than about 12 uA. Once hb_bias was
+drawn, its start-up row failed at the three -40 C corners (ibf at 11.6 to
+12.8 uA and no voltage across R4, bias_startup bench, same on the
+schematic) and took 18 us at tt_3v3_27c on the layout. With both pnpMPA
+diodes off, nodes A and B sit on equal resistors, so the OTA sees no
 difference and holds any current there. The cold Vbe of 0.875 V let that
-plateau reach about 12 uA a branch, exactly where the current-sensing
-start-up releases.
+plateau reach about 12 uA a branch, exactly where the start-up released.
 
 A PMOS copy of the reference (M37, 0.5 um / 6 um) now puts about 0.5 uA into
-node A alone. On the plateau this lifts A 25 mV above B, far beyond the
-OTA's offset, so the loop climbs until the diodes conduct. At the operating
-point it raises ibf by 1.2%, which R0 takes back (1.114 kohm). The start-up
-settles in 1.9 to 2.4 us at the five corners with the 3 pF below (signoff
-run of signoff/hb_bias.toml, extracted).
+node A alone. On the plateau, and from zero current, this lifts A 25 mV
+above B, far beyond the OTA's offset, so the loop climbs until the diodes
+conduct. The current-sensing start-up is no longer needed and was removed,
+which also took a high-gain comparator node out of every operating point
+(section 14). At the operating point the injection raises ibf by 1.2%,
+which R0 takes back (1.114 kohm). The start-up settles in about 2 to 3 us
+at the five corners (bias_startup bench, schematic and extracted).
 
 With the cell extracted the bandgap loop kept only 60.3 degrees at
 ff_3v6_m40c_wcs (bgloop bench), so its OTA output capacitor went from 2 pF
 to 3 pF, which gives 68.5 degrees at ff_3v6_m40c and 76.3 degrees at
 ss_3v0_85c (bgloop, extracted).
 
-14 Operating points lost at crossed corners
-===========================================
+14 Operating points lost with the bias drawn
+============================================
 
-With the bandgap in hb_bias and the drawn cells extracted, the first `make
-crossed` run found no operating point for the function and testmode
-benches at ff_3v6_m40c_wcs and fs_3v0_m40c (gmin stepping, source stepping
-and the transient fallback all failed), and the powerup bench's closing
-operating point at fs_3v0_m40c gave no figure. The same decks converged on
-the schematics. A nodeset of every bias node did not solve every case.
-The shunt that every signoff simulation adds from each node to ground was
-lowered from 1 Tohm to 1 Gohm, after which each of these decks converged by
-dynamic gmin stepping, with ibf within 0.3% of the schematic's value at
-ff_3v6_m40c_wcs (signoff sim, operating points). The shunt draws at most
-3.6 nA from a node, against 12.5 uA in the bandgap's OTA branches. This is a
-guard against the simulator, and the circuit is unchanged.
+With the bandgap in hb_bias and the drawn cells extracted, the function and
+testmode benches found no operating point at ff_3v6_m40c_wcs and
+fs_3v0_m40c (gmin stepping, source stepping and the transient fallback all
+failed), and in the first whole run of signoff/hogback.toml six benches fell
+back to a transient operating point, even at tt_3v3_27c. The same decks
+converged on the schematics. Changing the shunt that signoff adds from each
+node to ground (1 Tohm, 100 Gohm, 10 Gohm or 1 Gohm) moved the failures
+from corner to corner without removing them.
+
+Three changes together made the operating points converge. The shunt is
+1 Gohm, at most 3.6 nA from a node against 12.5 uA in the bandgap's OTA
+branches. The bandgap's current-sensing start-up, a comparator node swinging
+rail to rail on a few microamperes, was removed (section 13). Every bench
+that instantiates hb_bias starts Newton from typical bias voltages
+(spice/bias_nodeset.spice), which only guides the first iteration. The ac
+and bgloop operating points then converged at fourteen and fifteen of the
+fifteen corners by gmin stepping (signoff sim, op decks). {WHOLE_RUN_NOTE}
