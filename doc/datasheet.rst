@@ -24,14 +24,15 @@ common-mode loop with a switch-replica reference steers part of stage 3's
 tail. In test mode a tester drives the input through an rppd attenuator and
 reads each stage's output at DC on a differential test bus. The signal path
 and its bias (hb_stage1, hb_stage2, hb_stage3, hb_cmfb and hb_bias) are
-drawn, and every figure of the whole amplifier below is simulated with
-those five cells extracted (capacitance only).
+drawn. Every figure of the whole amplifier below is simulated with the four
+signal-path cells extracted (capacitance only) and hb_bias from its
+schematic, whose extracted netlist is signed off on its own.
 
 Every figure below names the run that made it and whether it is a model,
 schematic or extracted figure. "Whole run" means one whole
 `signoff run signoff/hogback.toml` on the sources of this release, in which
-the five drawn cells were simulated extracted from their layouts
-(capacitance only) and every other cell from its schematic. Worst figures
+hb_stage1, hb_stage2, hb_stage3 and hb_cmfb were simulated extracted from
+their layouts (capacitance only) and every other cell from its schematic. Worst figures
 are over the five locked corners, and typical figures are at tt_3v3_27c.
 
 2 Pins
@@ -97,41 +98,43 @@ tt_3v3_27c_bcs   tt       bcs       3.3 V  1.2 V   27 C    typical devices, low-
 ============================
 
 The table below gives the rows of the specification from the whole run
-(SIGNOFF PASS, every row met, extracted stage 1) on the design before the
-level repair of section 4.1. The mismatch rows draw 8 fixed seeds a corner,
-and the offset 30. The IM3 rows hold 0.8 V p-p of composite differential
-output, 0.4 V p-p a tone.
+(SIGNOFF PASS, every row met, in the `.ci/run` of commit d5f152e). The
+mismatch rows draw 8 fixed seeds a corner, and the offset 30. The IM3 rows
+hold 0.8 V p-p of composite differential output, 0.4 V p-p a tone.
 
 ======================================  ===================  ==================  ====================  ==================
 Parameter                               Limit                Typical             Worst                 Corner
 ======================================  ===================  ==================  ====================  ==================
-Gain, source to load, 1 MHz             22.5 to 24.5 dB      23.47 dB            23.17 to 23.76 dB     ss_3v0_85c, ff
-Gain over mismatch, 40 samples          22.5 to 24.5 dB      sigma 0.068 dB      22.96 to 23.80 dB     ss_3v0_85c, ff
--3 dB bandwidth                         at least 30 MHz      57.0 MHz            50.4 MHz              ss_3v0_85c
-Input noise density, 1 MHz              at most 8 nV/rtHz    4.01 nV/rtHz        4.70 nV/rtHz          ss_3v0_85c
-IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -54.2 dBc           -51.3 dBc             ss_3v0_m40c
-Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      23.38 dB            23.09 to 23.65 dB     ss_3v0_85c, ff
-Common-mode loop phase margin           at least 55 deg      70.6 deg            64.0 deg              ff_3v6_m40c
-Supply current, reference excluded      at most 5 mA         4.18 mA             (typical only)
-Power-up settling, both orders          at most 10 us        0.10 us             0.11 us               ss_3v0_85c
-Test-mode gain error                    at most 0.3 dB       0.010 dB            0.017 dB              ss_3v0_m40c
-Offset sigma (stretch)                  at most 1.5 mV       1.14 mV             (typical only)
+Gain, source to load, 1 MHz             22.5 to 24.5 dB      23.42 dB            23.05 to 23.70 dB     ss_3v0_85c, ff
+Gain over mismatch, 40 samples          22.5 to 24.5 dB      sigma 0.097 dB      22.95 to 23.84 dB     ss_3v0_85c, ff
+-3 dB bandwidth                         at least 30 MHz      54.2 MHz            48.0 MHz              ss_3v0_85c
+Input noise density, 1 MHz              at most 8 nV/rtHz    3.98 nV/rtHz        4.68 nV/rtHz          ss_3v0_85c
+IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -54.0 dBc           -51.5 dBc             ss_3v0_m40c
+Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      23.32 dB            22.97 to 23.59 dB     ss_3v0_85c, ff
+Common-mode loop phase margin           at least 55 deg      71.5 deg            66.0 deg              ff_3v6_m40c
+Supply current, reference excluded      at most 5 mA         4.48 mA             (typical only)
+Power-up settling, both orders          at most 10 us        0.10 us             0.95 us               ss_3v0_m40c
+Test-mode gain error                    at most 0.3 dB       0.010 dB            0.016 dB              ss_3v0_m40c
+Offset sigma (stretch)                  at most 1.5 mV       1.01 mV             (typical only)
 ======================================  ===================  ==================  ====================  ==================
 
-The design margins below are the project's own rows, from the headroom bench
-of the same run (DC input holding the load at +/-0.4 V).
+The design margins below are the project's own rows, from the headroom,
+level, bgloop and powerup benches of the same run (DC input holding the load
+at +/-0.4 V for the margins).
 
 ======================================  ===================  ==================  ====================  ==================
 Parameter                               Limit                Typical             Worst                 Corner
 ======================================  ===================  ==================  ====================  ==================
-Pair Vds - Vdsat, any stage             at least 0.1 V       0.300 V             0.188 V (stage 3)     ss_3v0_m40c
-Tail Vds - Vdsat, any stage             at least 0.1 V       0.414 V             0.193 V (stage 3)     ss_3v0_85c
+Pair Vds - Vdsat, any stage             at least 0.1 V       0.286 V             0.214 V (stage 3)     ss_3v0_m40c
+Tail Vds - Vdsat, any stage             at least 0.1 V       0.414 V             0.229 V (stage 1)     ss_3v0_85c
 Load switch overdrive at the crest      at least 0.15 V      0.392 V             0.352 V               ss_3v0_85c
-Power-up output against 10 mV x gain    at most 1 dB         0.024 dB            0.033 dB              ss_3v0_m40c
+Level drop, vdd to stage 3's input      1.204 to 1.471 V     1.343 V             1.315 to 1.352 V      ss_3v0_m40c, ff
+Bandgap loop phase margin               at least 60 deg      74.2 deg            70.2 deg              ff_3v6_m40c
+Power-up output, offset cancelled       at most 1 dB         0.024 dB            0.033 dB              ss_3v0_m40c
 ======================================  ===================  ==================  ====================  ==================
 
 Figures 1 and 2 show the gain, phase and input noise density at the five
-corners (whole run, extracted stage 1).
+corners (whole run, the four signal-path cells extracted).
 
 .. figure:: gain_phase.png
 
@@ -141,40 +144,10 @@ corners (whole run, extracted stage 1).
 
    Figure 2. Input-referred noise density, source noise excluded.
 
-Every row also holds at each crossed corner of section 3. The table below
-gives the lowest and highest figure over the ten (make crossed, hb_stage1
-extracted, every other cell schematic).
-
-======================================  ===================  ==========================  ==========================
-Parameter                               Limit                Lowest                      Highest
-======================================  ===================  ==========================  ==========================
-Gain, source to load, 1 MHz             22.5 to 24.5 dB      22.75 dB ss_3v0_85c_bcs     24.14 dB ff_3v6_m40c_wcs
-Gain over mismatch, 8 samples a corner  22.5 to 24.5 dB      22.52 dB ss_3v0_85c_bcs     24.19 dB ff_3v6_m40c_wcs
-Bandwidth, -3 dB                        at least 30 MHz      50.7 MHz ff_3v0_85c_wcs     64.0 MHz ss_3v0_m40c_bcs
-Input noise density, 1 MHz              at most 8 nV/rtHz    3.53 nV/rtHz fs_3v0_m40c    4.51 nV/rtHz sf_3v0_85c
-IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -60.1 dBc ss_3v0_85c_bcs    -50.7 dBc ff_3v6_m40c_wcs
-Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      22.70 dB ss_3v0_85c_bcs     23.99 dB ff_3v6_m40c_wcs
-Common-mode loop phase margin           at least 55 deg      63.6 deg ss_3v0_m40c_bcs    77.8 deg ff_3v0_85c_wcs
-Supply current, reference excluded      (typical only)       3.84 mA ff_3v6_m40c_wcs     4.69 mA ss_3v0_85c_bcs
-Power-up settling, both orders          at most 10 us        0.100 us, nine corners      0.101 us ss_3v0_85c_bcs
-Test-mode gain error                    at most 0.3 dB       0.002 dB sf_3v0_85c         0.023 dB ff_3v6_m40c_wcs
-Pair Vds - Vdsat, any stage             at least 0.1 V       0.162 V ff_3v6_m40c_wcs
-Tail Vds - Vdsat, any stage             at least 0.1 V       0.132 V ss_3v0_85c_bcs
-Load switch overdrive at the crest      at least 0.15 V      0.254 V ss_3v0_85c_bcs
-Model against transistors, noise        at most 1 dB                                     0.018 dB ss_3v0_85c_bcs
-SFDR (stretch, model)                   at least 70 dB       74.0 dB ff_3v6_m40c_wcs
-======================================  ===================  ==========================  ==========================
-
-The crossings widen the gain most. Stage 3 runs from the fixed reference, and
-the constant-gm core holds gm times R of stages 1 and 2 only in part when the
-passives move against the devices, so the gain spreads over 1.39 dB at the
-crossings against 0.59 dB at the locked corners. Stage 1 alone moves by 7%
-(5.40 to 5.78, test-mode readings). The lowest gain over mismatch, 22.525 dB
-at ss_3v0_85c_bcs, is 0.025 dB inside the limit. The smallest margins, the
-stage 3 tail at 0.132 V and the stage 2 pair at 0.162 V, are also at
-crossings. One mismatch sample at ff_3v6_m40c_wcs found no operating point
-until every simulation was given a 1 Tohm shunt from each node
-(Hogback design failures, section 10).
+The ten crossed corners of section 3 are run by `make crossed`, which was
+not run to completion on this design. The level, headroom and ac benches
+ran at all fifteen corners by signoff sim, and sections 4.1 and 4.2 give
+their figures.
 
 4.1 Stage 3's input level
 -------------------------
@@ -182,35 +155,78 @@ until every simulation was given a 1 Tohm shunt from each node
 Stage 3's input sits below vdd by R0's drop and by the drop of stage 2's
 loads. hb_bias makes ibf from a bandgap current generator, a Banba cell of
 two pnpMPA diodes (1:8) and rppd resistors around an OTA, so ibf is about
-1.23 V over an rppd resistance. Stage 2 sinks 45 (ibf - 0.4 ib2) from R0,
+1.23 V over an rppd resistance. A small current from the reference into
+one diode node alone starts it. Stage 2 sinks 45 (ibf - 0.4 ib2) from R0,
 which over-cancels the constant-gm ib2 by the drop of its loads, so the
 whole drop follows ibf times a ratio of rppd resistors. The table below
 gives the drop, R0's own drop and the smallest margins of stage 3 at the
 crest and trough of 0.8 V p-p (signoff sim, level and headroom benches,
-stages 1, 2 and 3 and hb_cmfb extracted, hb_bias from its schematic).
+hb_stage1, hb_stage2, hb_stage3 and hb_cmfb extracted, hb_bias from its
+schematic).
 
 ===================  ==========  ==========  ============  ============
 Corner               Whole drop  R0's drop   Stage 3 pair  Stage 3 tail
 ===================  ==========  ==========  ============  ============
-tt_3v3_27c           1.339 V     0.908 V     0.282 V       0.557 V
-ss_3v0_m40c          1.311 V     0.961 V     0.210 V       0.258 V
-ss_3v0_85c           1.326 V     0.845 V     0.280 V       0.245 V
-ff_3v6_m40c          1.349 V     0.967 V     0.292 V       0.869 V
-sf_3v6_m40c          1.338 V     0.966 V     0.235 V       0.766 V
-ss_3v0_85c_bcs       1.324 V     0.800 V     0.368 V       0.182 V
-ss_3v6_m40c          1.333 V     0.975 V     0.184 V       0.749 V
-ff_3v6_m40c_wcs      1.344 V     0.996 V     0.173 V       0.902 V
+tt_3v3_27c           1.343 V     0.912 V     0.286 V       0.553 V
+ss_3v0_m40c          1.316 V     0.965 V     0.214 V       0.254 V
+ss_3v0_85c           1.330 V     0.849 V     0.284 V       0.242 V
+ff_3v6_m40c          1.352 V     0.971 V     0.295 V       0.866 V
+sf_3v6_m40c          1.342 V     0.970 V     0.239 V       0.762 V
+ss_3v0_85c_bcs       1.326 V     0.802 V     0.370 V       0.180 V
+ss_3v6_m40c          1.339 V     0.980 V     0.189 V       0.745 V
+ff_3v6_m40c_wcs      1.350 V     1.002 V     0.178 V       0.897 V
 ===================  ==========  ==========  ============  ============
 
-Over all fifteen corners the whole drop stays within 1.311 to 1.349 V, 2.0%
-under and 0.8% over its typical value, and stage 3 keeps at least 0.173 V
-(pair) and 0.182 V (tail). R0's drop moves from 12% under to 10% over its
-typical value, by design, because it offsets the RL2 drop. Over 8 mismatch
-samples the whole drop has a sigma of 12 mV at tt_3v3_27c, and stage 3's
-pair margin at ff_3v6_m40c_wcs, whose nominal then was 0.175 V, fell to
-0.127 V (signoff sim, schematic), so the 0.15 V aim is not held over
-mismatch at that corner. The generator's loop keeps 61.9 to 71.8 degrees of
-phase margin (bgloop bench, fifteen corners, schematic).
+Over all fifteen corners the whole drop stays within 1.316 to 1.352 V, 2.0%
+under and 0.7% over its typical value, and stage 3 keeps at least 0.178 V
+(pair) and 0.180 V (tail), stage 2 at least 0.202 V (pair, fs_3v0_m40c) and
+0.228 V (tail, ss_3v0_85c_bcs). R0's drop moves from 12% under to 10% over
+its typical value, by design, because it offsets the RL2 drop. Over 8
+mismatch samples the whole drop had a sigma of 12 mV at tt_3v3_27c, and
+stage 3's pair margin at ff_3v6_m40c_wcs, whose nominal then was 0.175 V,
+fell to 0.127 V (signoff sim, an earlier revision of the bandgap, every cell
+from its schematic), so the 0.15 V aim is not held over mismatch at that
+corner. With hb_bias extracted the generator's loop keeps 68.5 to 76.3
+degrees of phase margin (bgloop bench, five corners).
+
+4.2 Gain over the crossed corners
+---------------------------------
+
+At the five locked corners the gain is held by the constant-gm bias of
+stages 1 and 2 and the degeneration of stage 3. Over the fifteen corners it
+spans 22.63 dB (ss_3v0_85c_bcs) to 24.09 dB (ff_3v6_m40c_wcs) at the nominal point
+(signoff sim, ac, the four signal-path cells extracted and hb_bias from its
+schematic). The mismatch samples of the crossed corners were not run on the
+final design. The aim of 23.0 to 24.0 dB over the fifteen nominal corners is
+not reached.
+
+The three stages move together. From low- to high-resistance passives each
+stage's gain rises by 1.3 to 2.0%, and from 3.0 V to 3.6 V stages 1 and 2
+each rise by 1.6%. Stage 3 loses 4% from -40 C to 85 C, because its current
+is set by the output level over RL3 and its degeneration passes 1/F3 (about
+11%) of its gm spread to the gain (signoff sim, per-stage gains from one
+ac point at 1 MHz, fifteen corners, schematic). Two attempts were made and
+are recorded here.
+
+1. PMOS cascodes on the core's ib1 and ib2 outputs, which hold those
+   copies at the Vsd of the core's diode, against the supply dependence of
+   stages 1 and 2. The nominal range moved from 22.63 to 24.17 dB to 22.59
+   to 24.14 dB (signoff sim, ac, fifteen corners, schematic), so the supply
+   dependence does not come from those outputs, and the cascodes were taken
+   out again.
+2. The allocation program on a new characterisation of the stages, with
+   the corner-spread bound tightened. It reports a bound of 0.030 as
+   infeasible (best reachable 1.043 times the bound, with linearity and
+   spread binding), so under the linearity bound it can lower the spread
+   sum by at most 13%, about 0.04 dB a side. The crossed spread comes from
+   the correlated dependence on temperature and sheet above, which the
+   program's per-stage sensitivity 1/F (Feedback Linearization of RF Power
+   Amplifiers, section 2.2) does not hold.
+
+Holding 23.5 +/- 0.5 dB would need stage 3's current to be independent of
+temperature while the switch replica sets its output level, or a larger
+return difference in stage 3 with more current, which the present noise and
+supply budgets do not leave.
 
 5 Behavioural model
 ===================
@@ -225,11 +241,11 @@ the whole run. The noise error is the model against the whole amplifier's
 =============  =========  ======================  ==================  ================  =========================  ===================  ===================
 Corner         Gain (dB)  Noise, 1 MHz (nV/rtHz)  Transistors, 1 MHz  Noise error (dB)  Noise 0.1-20 MHz (uV rms)  IM3 0.8 V p-p (dBc)  SFDR 0.2 V p-p (dB)
 =============  =========  ======================  ==================  ================  =========================  ===================  ===================
-tt_3v3_27c     23.47      4.01                    4.01                0.009             17.9                       -55.1                76.8
-ss_3v0_m40c    23.55      3.78                    3.79                0.005             16.9                       -53.3                75.1
-ss_3v0_85c     23.17      4.69                    4.70                0.011             21.0                       -58.4                80.2
-ff_3v6_m40c    23.76      3.32                    3.32                0.006             14.8                       -54.1                75.8
-sf_3v6_m40c    23.69      3.57                    3.57                0.005             16.0                       -53.7                75.4
+tt_3v3_27c     23.42      3.98                    3.98                0.009             17.8                       -54.9                76.7
+ss_3v0_m40c    23.51      3.75                    3.75                0.005             16.7                       -53.0                74.8
+ss_3v0_85c     23.05      4.67                    4.68                0.012             20.9                       -57.2                79.1
+ff_3v6_m40c    23.70      3.29                    3.29                0.006             14.7                       -53.6                75.3
+sf_3v6_m40c    23.63      3.54                    3.54                0.005             15.8                       -53.4                75.2
 =============  =========  ======================  ==================  ================  =========================  ===================  ===================
 
 The model's noise is built from each stage's simulated output noise, so the
@@ -271,7 +287,7 @@ The tester reads the differential bus at tin = vdd/2 - 0.25 V and
 vdd/2 + 0.25 V for each tap. Differences cancel every offset, each stage gain
 is the ratio of successive tap differences, and the overall gain is tap3
 over tap0. In the whole run this gain differs from the normal-mode gain by
-at most 0.017 dB. Bursts of tclk at 10 MHz were used, and the bus was read
+at most 0.016 dB. Bursts of tclk at 10 MHz were used, and the bus was read
 5 us after each change (9 us for tap0).
 
 The test logic was taken through the kit's stock OpenROAD flow at its slow
@@ -283,8 +299,9 @@ slack is about 39 ns).
 7 Power-up
 ==========
 
-The amplifier settles within 0.11 us of vdd reaching 90% in either supply
-order, with trst_n left open (whole run). While vddd is absent the level
+The amplifier settles within 0.95 us of vdd reaching 90% in either supply
+order, with trst_n left open (whole run). The bandgap in hb_bias sets the
+slowest corner (ss_3v0_m40c). While vddd is absent the level
 shifters hold the normal-mode state, and every flip-flop of the test logic is
 cleared by trst_n. Figure 4 shows both orders at tt_3v3_27c.
 
@@ -295,11 +312,42 @@ cleared by trst_n. Figure 4 shows both orders at tt_3v3_27c.
 8 Layout
 ========
 
-hb_stage1 is drawn (layout/hb_stage1.tcl) and signed off on its own
-(signoff/hb_stage1.toml, SIGNOFF PASS): DRC clean, LVS match, 8501 um2, and
-an input-referred stage noise of 3.12 nV/rtHz typical and 3.64 nV/rtHz at
-ss_3v0_85c (extracted). The other cells are not drawn yet.
+The signal path and its bias are drawn in Magic, one short script a cell on
+shared drawing procedures, and each cell is signed off on its own with DRC
+(the kit's KLayout deck), LVS (Magic and netgen) and one row that its
+capacitance-only extraction can move. The table below gives the figures of
+the `.ci/run` of commit d5f152e (SIGNOFF PASS for every cell, extracted).
+
+===========  =========  ================================================  ===================  ============================
+Cell         Area       Row                                               Limit                Worst, extracted
+===========  =========  ================================================  ===================  ============================
+hb_stage1    8501 um2   input-referred stage noise, 1 MHz                 at most 7.0 nV/rtHz  3.64 nV/rtHz, ss_3v0_85c
+hb_stage2    11854 um2  pole driving hb_stage3                            at least 120 MHz     253.8 MHz, ss_3v0_85c
+hb_stage3    4436 um2   bandwidth from stage 2's outputs to the load      at least 60 MHz      64.8 MHz, ss_3v0_85c
+hb_cmfb      13155 um2  common-mode loop phase margin                     at least 60 deg      66.1 deg, ff_3v6_m40c
+hb_bias      35471 um2  start-up of ib1 and ibf from a supply ramp        at most 10 us        2.90 us, ss_3v0_85c
+===========  =========  ================================================  ===================  ============================
+
+The five cells take 73417 um2 together. The test network, the test logic
+and the assembly of the macro are not drawn yet. Figures 5 to 9 show the
+cells.
 
 .. figure:: hb_stage1_layout.png
 
-   Figure 5. Layout of hb_stage1.
+   Figure 5. hb_stage1.
+
+.. figure:: hb_stage2_layout.png
+
+   Figure 6. hb_stage2.
+
+.. figure:: hb_stage3_layout.png
+
+   Figure 7. hb_stage3.
+
+.. figure:: hb_cmfb_layout.png
+
+   Figure 8. hb_cmfb.
+
+.. figure:: hb_bias_layout.png
+
+   Figure 9. hb_bias.

@@ -221,8 +221,8 @@ what covers it now.
      - Rows level_drop and bias_loop_margin, and the headroom rows with
        stage 3's at least 0.15 V. The level and headroom benches ran at all
        fifteen corners by signoff sim with stages 1, 2 and 3 and hb_cmfb
-       extracted (drop 1.311 to 1.349 V, stage 3 margins at least 0.173 V),
-       and make crossed ran every bench at the ten crossed corners.
+       extracted (datasheet, section 4.1). make crossed was not run to
+       completion on the final design.
    * - V2
      - hb_cmfb's 100 uA PMOS tail had about 0.3 V of Vds and no bench gauged
        it.

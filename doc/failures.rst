@@ -233,12 +233,13 @@ hb_bias now makes ibf from a bandgap current generator (two pnpMPA diodes
 rppd resistance. hb_stage2's bleed is 45 (ibf - 0.4 ib2), which over-cancels
 ib2 in R0 (now 1.125 kohm) by the RL2 drop, so the whole drop is ibf times a
 ratio of rppd resistors. With stages 1, 2 and 3 and hb_cmfb extracted it
-spreads from 1.311 V to 1.349 V over the fifteen corners (1.339 V typical),
-with a mismatch sigma of 12 mV at tt_3v3_27c (8 samples, schematic). R0's
-own drop moves from 0.800 V to 0.996 V, by design, because it offsets the
-RL2 drop. Stage 3's smallest margins are 0.173 V (pair, ff_3v6_m40c_wcs) and
-0.182 V (tail, ss_3v0_85c_bcs), and stage 2's 0.206 V (signoff sim, level and
-headroom, fifteen corners).
+spreads from 1.316 V to 1.352 V over the fifteen corners (1.343 V typical),
+with a mismatch sigma of 12 mV at tt_3v3_27c (8 samples, an earlier
+revision, schematic). R0's own drop moves from 0.802 V to 1.002 V, by
+design, because it offsets the RL2 drop. Stage 3's smallest margins are
+0.178 V (pair, ff_3v6_m40c_wcs) and 0.180 V (tail, ss_3v0_85c_bcs), and
+stage 2's 0.202 V (signoff sim, level and headroom, fifteen corners, hb_bias
+from its schematic).
 
 The first generator had 150 fF on its OTA output and a 4 um / 2 um mirror
 load. Review showed 5 degrees of loop margin or less, a 47 mV sigma of the
@@ -280,16 +281,23 @@ With the bandgap in hb_bias and the drawn cells extracted, the function and
 testmode benches found no operating point at ff_3v6_m40c_wcs and
 fs_3v0_m40c (gmin stepping, source stepping and the transient fallback all
 failed), and in the first whole run of signoff/hogback.toml six benches fell
-back to a transient operating point, even at tt_3v3_27c. The same decks
-converged on the schematics. Changing the shunt that signoff adds from each
-node to ground (1 Tohm, 100 Gohm, 10 Gohm or 1 Gohm) moved the failures
-from corner to corner without removing them.
+back to a transient operating point, even at tt_3v3_27c. Changing the shunt
+that signoff adds from each node to ground (1 Tohm, 100 Gohm, 10 Gohm or
+1 Gohm) moved the failures from corner to corner without removing them.
 
-Three changes together made the operating points converge. The shunt is
-1 Gohm, at most 3.6 nA from a node against 12.5 uA in the bandgap's OTA
-branches. The bandgap's current-sensing start-up, a comparator node swinging
-rail to rail on a few microamperes, was removed (section 13). Every bench
-that instantiates hb_bias starts Newton from typical bias voltages
-(spice/bias_nodeset.spice), which only guides the first iteration. The ac
-and bgloop operating points then converged at fourteen and fifteen of the
-fifteen corners by gmin stepping (signoff sim, op decks). {WHOLE_RUN_NOTE}
+Three changes were kept. The shunt is 1 Gohm, at most 3.6 nA from a node
+against 12.5 uA in the bandgap's OTA branches. The bandgap's current-sensing
+start-up, a comparator node swinging rail to rail on a few microamperes, was
+removed (section 13). Every bench that instantiates hb_bias starts Newton
+from typical bias voltages (spice/bias_nodeset.spice), which only guides the
+first iteration. With them the ac and bgloop operating points converged at
+fourteen and fifteen of the fifteen corners (signoff sim, op decks).
+
+The second whole run still fell back to a transient operating point in
+mismatch samples of the ac and offset benches and in cmloop at ss_3v0_85c,
+all with hb_bias extracted. With hb_bias from its schematic and every other
+drawn cell extracted, the same cmloop run and 8 offset samples converged by
+gmin stepping (signoff sim). The whole amplifier therefore simulates hb_bias
+from its schematic, while signoff/hb_bias.toml signs off its layout (DRC,
+LVS and its start-up row, extracted). The cause in the extracted netlist was
+not found, and the item stays in signoff/pending.

@@ -35,49 +35,55 @@ are off, in the break cycle of every change of test setting.
 
 ## Results
 
-The figures below come from one whole `signoff run signoff/hogback.toml` on
-the sources of this commit (20 December 2026, SIGNOFF PASS, 730 s of
-specification checks at -j 8, all three planted faults caught). hb_stage1 was
-simulated extracted from its layout (capacitance only) and every other cell
-from its schematic. Each row gives the worst figure over the five locked
-corners, the corner where it falls, and the typical figure at tt_3v3_27c.
-The mismatch rows draw 8 fixed seeds a corner (30 for the offset). The
-datasheet (doc/datasheet.rst) gives the same figures with plots.
+The figures below come from the whole `signoff run signoff/hogback.toml`
+of one `.ci/run` on a fresh clone of commit d5f152e (1269 s of
+specification checks at -j 8, all three planted faults caught, about 29 minutes in all). hb_stage1, hb_stage2, hb_stage3
+and hb_cmfb were simulated extracted from their layouts (capacitance only),
+and every other cell, hb_bias among them, from its schematic. Each row gives
+the worst figure over the five locked corners, the corner where it falls,
+and the typical figure at tt_3v3_27c. The mismatch rows draw 8 fixed seeds
+a corner (30 for the offset). The datasheet (doc/datasheet.rst) gives the
+same figures with plots.
 
 | Row | Limit | Worst | at | tt_3v3_27c |
 |---|---|---|---|---|
-| gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.17 to 23.76 dB | ss_3v0_85c, ff_3v6_m40c | 23.47 dB |
-| gain_mismatch, 40 samples | 22.5 to 24.5 dB | 22.96 to 23.80 dB | ss_3v0_85c s8, ff_3v6_m40c s6 | sigma 0.068 dB |
-| bandwidth, -3 dB | at least 30 MHz | 50.4 MHz | ss_3v0_85c | 57.0 MHz |
-| noise, input-referred, 1 MHz | at most 8 nV/rtHz | 4.70 nV/rtHz | ss_3v0_85c | 4.01 nV/rtHz |
-| im3, 4.9 and 5.1 MHz, 0.8 V p-p | at most -45 dBc | -51.3 dBc | ss_3v0_m40c | -54.2 dBc |
-| cm_phase_margin | at least 55 deg | 64.0 deg | ff_3v6_m40c | 70.6 deg |
-| test_gain, test-mode against normal gain | at most 0.3 dB | 0.017 dB | ss_3v0_m40c | 0.010 dB |
-| supply_current (typical corner only) | at most 5 mA | | | 4.18 mA |
-| function_typical, transient, 0.8 V p-p | 22.5 to 24.5 dB | | | 23.38 dB |
-| function, transient, 0.8 V p-p | 22.5 to 24.5 dB | 23.09 to 23.65 dB | ss_3v0_85c, ff_3v6_m40c | 23.38 dB |
-| startup, both supply orders | at most 10 us | 0.11 us | ss_3v0_85c | 0.10 us |
-| startup_output, against 10 mV times the gain | at most 1 dB | 0.033 dB | ss_3v0_m40c | 0.024 dB |
-| pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.188 V (stage 3) | ss_3v0_m40c | 0.300 V |
-| tail_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.193 V (stage 3) | ss_3v0_85c | 0.414 V |
+| gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.05 to 23.70 dB | ss_3v0_85c, ff_3v6_m40c | 23.42 dB |
+| gain_mismatch, 40 samples | 22.5 to 24.5 dB | 22.95 to 23.84 dB | ss_3v0_85c s8, ff_3v6_m40c s4 | sigma 0.097 dB |
+| bandwidth, -3 dB | at least 30 MHz | 48.0 MHz | ss_3v0_85c | 54.2 MHz |
+| noise, input-referred, 1 MHz | at most 8 nV/rtHz | 4.68 nV/rtHz | ss_3v0_85c | 3.98 nV/rtHz |
+| im3, 4.9 and 5.1 MHz, 0.8 V p-p composite | at most -45 dBc | -51.5 dBc | ss_3v0_m40c | -54.0 dBc |
+| cm_phase_margin | at least 55 deg | 66.0 deg | ff_3v6_m40c | 71.5 deg |
+| test_gain, test-mode against normal gain | at most 0.3 dB | 0.016 dB | ss_3v0_m40c | 0.010 dB |
+| supply_current (typical corner only) | at most 5 mA | | | 4.48 mA |
+| function_typical, transient, 0.8 V p-p | 22.5 to 24.5 dB | | | 23.32 dB |
+| function, transient, 0.8 V p-p | 22.5 to 24.5 dB | 22.97 to 23.59 dB | ss_3v0_85c, ff_3v6_m40c | 23.32 dB |
+| startup, both supply orders | at most 10 us | 0.95 us | ss_3v0_m40c | 0.10 us |
+| startup_output, offset cancelled | at most 1 dB | 0.033 dB | ss_3v0_m40c | 0.024 dB |
+| level_drop, vdd to stage 3's input | 1.204 to 1.471 V | 1.315 to 1.352 V | ss_3v0_m40c, ff_3v6_m40c | 1.343 V |
+| bias_loop_margin, bandgap loop | at least 60 deg | 70.2 deg | ff_3v6_m40c | 74.2 deg |
+| pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.214 V (stage 3) | ss_3v0_m40c | 0.286 V |
+| tail_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.229 V (stage 1) | ss_3v0_85c | 0.414 V |
 | switch_overdrive at the output crest | at least 0.15 V | 0.352 V | ss_3v0_85c | 0.392 V |
-| model_noise, model against transistors, 1 MHz | at most 1 dB | 0.011 dB | ss_3v0_85c | 0.009 dB |
+| model_noise, model against transistors, 1 MHz | at most 1 dB | 0.012 dB | ss_3v0_85c | 0.009 dB |
 | logic_bench, logic_reset (Icarus, RTL) | 0, 0 | | | 0, 0 |
 | flow_routed, routing and antenna violations | 0 | | | 0 |
 | flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | | | 0.391 ns, 0.121 ns |
-| offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 1.14 mV |
-| sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 75.1 dB | ss_3v0_m40c | 76.8 dB |
+| offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 1.01 mV |
+| sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 74.8 dB | ss_3v0_m40c | 76.7 dB |
 
 The headroom bench also prints the margin of each stage (project rows
-stage1_pair_margin to stage3_tail_margin), all at least 0.19 V, and of
-hb_cmfb's tails, error pair and mirror (cmfb_tail_margin, cmfb_pair_margin
-and cmfb_mirror_margin). Every margin comes from gauge devices held at the
-node voltages of its device, so it stays readable once the cell is extracted.
+stage1_pair_margin to stage3_tail_margin, stage 3's held to at least
+0.15 V), all at least 0.21 V in the same run, and of hb_cmfb's tails, error
+pair and mirror (cmfb_tail_margin, cmfb_pair_margin and cmfb_mirror_margin,
+at least 0.34 V). Every margin comes from gauge devices held at the node
+voltages of its device, so it stays readable once the cell is extracted.
 
 The model figures are from the model bench (model, parameters from block
 benches at each corner), the flow figures from the stock OpenROAD flow at
 its slow and fast corners, and the rest from the transistors. signoff/pending
-is empty.
+holds two items: the gain over the crossed corners, which misses the aim of
+23.5 +/- 0.5 dB, and hb_bias, which the whole amplifier simulates from its
+schematic.
 
 Three planted faults are patches that signoff applies to a copy, each of
 which says in its first lines that it is a deliberate test bug. All three
@@ -92,10 +98,10 @@ were caught in the run above.
 
 Ten crossed corners, which put slow devices against low-resistance passives,
 fast devices hot at the low supply and typical devices against either passive
-corner, are run outside CI by `make crossed` (sweeps/crossed.toml). Every row
-held at all ten, with hb_stage1 extracted. The gain spread widened to 22.75
-to 24.14 dB, and over mismatch its lowest sample was 22.525 dB at
-ss_3v0_85c_bcs. The datasheet gives the figures.
+corner, are run outside CI by `make crossed` (sweeps/crossed.toml). It was not
+run to completion on this design. The level, headroom and ac benches ran at
+all fifteen corners by signoff sim, and the datasheet, sections 4.1 and 4.2,
+gives their figures.
 
 The three largest contributors to the offset, from a chain mismatch run on
 the schematics at tt_3v3_27c with the mismatch of one group of devices at a
@@ -131,9 +137,8 @@ limits come from the budgets of the drawn macro. With stage 1's pole near
 the cascade near 46 MHz, against the 45 MHz that the drawn macro must keep.
 The rest of the chain is budgeted at 3.8 nV/rtHz at the slow hot corner,
 which leaves 7.0 nV/rtHz of the specification's 8 nV/rtHz for the input
-stage. The table below gives the figures of one `make check` run on commit
-69d9c45, whose circuits and layouts are those of this release, extracted
-with capacitance only. Every cell gave SIGNOFF PASS with zero DRC errors (the kit's KLayout deck) and an
+stage. The table below gives the figures of the `.ci/run` named under
+Results, extracted with capacitance only. Every cell gave SIGNOFF PASS with zero DRC errors (the kit's KLayout deck) and an
 LVS match (Magic and netgen).
 
 | Cell | Area | Row | Limit | Worst, extracted | at | tt_3v3_27c |
@@ -142,10 +147,12 @@ LVS match (Magic and netgen).
 | hb_stage2 | 11854 um2 | pole driving hb_stage3, from hb_stage1's outputs | at least 120 MHz | 253.8 MHz | ss_3v0_85c | 286.9 MHz |
 | hb_stage3 | 4436 um2 | bandwidth from stage 2's outputs to the switch quad | at least 60 MHz | 64.8 MHz | ss_3v0_85c | 74.2 MHz |
 | hb_cmfb | 13155 um2 | common-mode loop phase margin with hb_stage3 and the quad | at least 60 deg | 66.1 deg | ff_3v6_m40c | 71.5 deg |
-| hb_bias | 38301 um2 | start-up of ib1 and ibf from a 1 us ramp of vdd and iref | at most 10 us | 2.39 us | ss_3v0_m40c | 2.25 us |
+| hb_bias | 35471 um2 | start-up of ib1 and ibf from a 1 us ramp of vdd and iref | at most 10 us | 2.90 us | ss_3v0_85c | 2.29 us |
 
-signoff/hogback.toml simulates all five cells extracted in every
-whole-amplifier row. The planted layout fault mirror_diode_drain of
+signoff/hogback.toml simulates hb_stage1, hb_stage2, hb_stage3 and hb_cmfb
+extracted in every whole-amplifier row, and hb_bias from its schematic,
+because with its extracted netlist some operating points fell back to
+ngspice's transient solution (doc/failures.rst, section 14). The planted layout fault mirror_diode_drain of
 signoff/hb_stage1.toml lands the drain of the mirror diode M4 on the tail
 bus, and LVS catches it.
 
