@@ -606,3 +606,29 @@ proc bus_ports {x ports} {
         label_port $net m3 $x [lindex $bus 0] [expr {$x + 1.0}] [lindex $bus 1] $index
     }
 }
+
+# Degeneration row, two-row pair, load row and R0 of a stage built like the
+# input stage, from the top of its tail bus up to its vdd bus
+proc degenerated_stage {tail_bus rs_w rs_l pair_finger pair_l pair_fingers rl_w rl_l r0_w r0_l} {
+    set rs_row [resistor_row [expr {[lindex $tail_bus 1] + 1.5}] $rs_w $rs_l $::res_gap rdummy r3 r4]
+    set sp_bus [bus [expr {[lindex [dict get $rs_row r3_a] 3] + 1.35}]]
+    set sn_bus [next_bus $sp_bus]
+    resistor_drops $rs_row r3 r4 $tail_bus $tail_bus $sp_bus $sn_bus
+
+    set pair [pair_array [expr {[lindex $sn_bus 1] + 0.3}] $pair_finger $pair_l $pair_fingers $::unit_gap \
+        $sp_bus $sn_bus]
+    set outp_top [dict get $pair outp_top]
+    set outn_top [dict get $pair outn_top]
+
+    set rl_row [resistor_row [expr {[lindex $outn_top 1] + 1.5}] $rl_w $rl_l $::res_gap ldummy r1 r2]
+    set cm_bus [bus [expr {[lindex [dict get $rl_row r1_a] 3] + 1.35}]]
+    resistor_drops $rl_row r1 r2 $outp_top $outn_top $cm_bus $cm_bus
+
+    set r0_row [place_row [expr {[lindex $cm_bus 1] + 1.5}] $::res_gap [list r0 [rppd $r0_w $r0_l 1]]]
+    set r0_box [dict get $r0_row r0]
+    set vdd_bus [list [expr {[lindex $r0_box 3] + 1.35}] [expr {[lindex $r0_box 3] + 1.35 + 2 * $::bus_w}]]
+    res_drop $r0_box -1 $cm_bus
+    res_drop $r0_box 1 $vdd_bus
+    return [dict create rs_row $rs_row sp_bus $sp_bus sn_bus $sn_bus pair $pair rl_row $rl_row \
+        cm_bus $cm_bus r0_box $r0_box vdd_bus $vdd_bus]
+}

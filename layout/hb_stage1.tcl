@@ -69,40 +69,17 @@ set ib1_x [mirror_row $mirror $mirror_parts $diff_y1 $ring_edge $ib1_bus \
     [list m3_a [list $tail_bus via2] m4 [list $ib1_bus via1] m3_b [list $tail_bus via2]]]
 
 # ----------------------------------------------------------------------------
-# Degeneration resistors
+# Degeneration, input pair, loads and R0
 # ----------------------------------------------------------------------------
-# R3 (sp) and R4 (sn) are each two strips of half width in parallel,
-# placed A B B A between two dummies.
+# R3 (sp) and R4 (sn), then R1 (outp) and R2 (outn), each two strips of half
+# width placed A B B A between two dummies, with the pair between them and R0
+# on its own above.
 
-set rs_row [resistor_row [expr {[lindex $tail_bus 1] + 1.5}] $rs_w $rs_l $res_gap rdummy r3 r4]
-set sp_bus [bus [expr {[lindex [dict get $rs_row r3_a] 3] + 1.35}]]
-set sn_bus [next_bus $sp_bus]
-resistor_drops $rs_row r3 r4 $tail_bus $tail_bus $sp_bus $sn_bus
-
-# ----------------------------------------------------------------------------
-# Input pair
-# ----------------------------------------------------------------------------
-
-set pair [pair_array [expr {[lindex $sn_bus 1] + 0.3}] $pair_finger $pair_l $pair_fingers $unit_gap \
-    $sp_bus $sn_bus]
-set outp_top [dict get $pair outp_top]
-set outn_top [dict get $pair outn_top]
+set stage [degenerated_stage $tail_bus $rs_w $rs_l $pair_finger $pair_l $pair_fingers \
+    $rl_w $rl_l $r0_w $r0_l]
+dict with stage {}
+set cm1_bus $cm_bus
 lassign [dict get $pair reach] reach_l reach_r
-
-# ----------------------------------------------------------------------------
-# Load and common-mode resistors
-# ----------------------------------------------------------------------------
-# R1 (outp) and R2 (outn) as R3 and R4, then R0 on its own above them.
-
-set rl_row [resistor_row [expr {[lindex $outn_top 1] + 1.5}] $rl_w $rl_l $res_gap ldummy r1 r2]
-set cm1_bus [bus [expr {[lindex [dict get $rl_row r1_a] 3] + 1.35}]]
-resistor_drops $rl_row r1 r2 $outp_top $outn_top $cm1_bus $cm1_bus
-
-set r0_row [place_row [expr {[lindex $cm1_bus 1] + 1.5}] $res_gap [list r0 [rppd $r0_w $r0_l 1]]]
-set r0_box [dict get $r0_row r0]
-set vdd_bus [list [expr {[lindex $r0_box 3] + 1.35}] [expr {[lindex $r0_box 3] + 1.35 + 2 * $bus_w}]]
-res_drop $r0_box -1 $cm1_bus
-res_drop $r0_box 1 $vdd_bus
 
 # ----------------------------------------------------------------------------
 # Buses between blocks
