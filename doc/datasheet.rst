@@ -32,8 +32,9 @@ Every figure below names the run that made it and whether it is a model,
 schematic or extracted figure. "Whole run" means one whole
 `signoff run signoff/hogback.toml` on the sources of this release, in which
 hb_stage1, hb_stage2, hb_stage3 and hb_cmfb were simulated extracted from
-their layouts (capacitance only) and every other cell from its schematic. Worst figures
-are over the five locked corners, and typical figures are at tt_3v3_27c.
+their layouts (capacitance only) and every other cell from its schematic.
+Worst figures are over the five locked corners, and typical figures are at
+tt_3v3_27c.
 
 2 Pins
 ======

@@ -28,8 +28,8 @@ column says whether the covering run has been made on the present design.
      - Fixed-copy tails let stage 1 pass 62% of the cold gm rise, so the gain
        spread over corners (about 2.5 dB) cannot fit the 2 dB window.
      - high
-     - hb_bias biases stages 1 and 2 from a cascoded constant-gm core on rppd
-       whose devices have the length and current density of both pairs.
+     - hb_bias biases stages 1 and 2 from a constant-gm core on rppd, whose
+       NMOS side is cascoded and whose devices have the length and current density of both pairs.
        Stage 3 takes fixed copies. The allocation program's corner-spread
        bound (0.036) sets the degeneration.
      - Rows gain, gain_mismatch and function at every corner, the allocation
