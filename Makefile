@@ -115,12 +115,12 @@ crossed: netlist layout
 	rm -rf build/crossed && mkdir -p build/crossed
 	for bench in $(CROSSED_BENCHES); do for corner in $(CROSSED); do echo $$corner $$bench; done; done | \
 	  xargs -P 8 -n 2 sh -c 'case $$1 in ac) samples="";; *) samples="--samples 0";; esac; \
-	    signoff sim sweeps/crossed.toml $$1 --corner $$0 $$samples \
+	    signoff sim -j 1 sweeps/crossed.toml $$1 --corner $$0 $$samples \
 	      --out build/crossed/$$0.$$1 > build/crossed/$$0.$$1.txt 2>&1; \
 	    grep -q "^row" build/crossed/$$0.$$1.txt || echo "$$0 $$1" >> build/crossed/no_rows.txt'
 	cat build/crossed/*.txt | grep '^row' | sort > build/crossed/rows.txt
 	! cat build/crossed/no_rows.txt 2>/dev/null | sed 's/^/no rows: /' | grep .
-	! grep -v ', met ' build/crossed/rows.txt
+	! grep -Ev ', met( on the schematic)?: ' build/crossed/rows.txt
 
 clean:
 	rm -rf build

@@ -394,3 +394,80 @@ not yet assembled.
      - signoff/hb_stage1.toml includes signoff/drawn.limits.toml, and the
        old file is gone.
      - signoff's lock check, passed.
+
+6 Review of the drawn signal path
+=================================
+
+The drawn signal path was read as built and its headroom and gain benches
+were run over 30 mismatch samples at the narrowest crossed corners. One
+reviewer then broke the first repair of stage 3's level in three places
+(R1 to R3 of that review, named S1 to S3 here to keep them apart from the
+first table). Only L4 is closed so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and status
+   * - L1
+     - Stage 3's level is a drop fixed to vdd while only the top edge of
+       its window follows vdd, so the fifteen windows overlap in a few tens
+       of mV and the pair margin reaches 0.109 V over mismatch at
+       ff_3v6_m40c_wcs.
+     - high
+     - Open.
+     - Stage 3's margin rows over mismatch, a 30-sample run at the
+       narrowest corners. Not yet run on a repair.
+   * - L2
+     - Stage 3's gain follows a Vgs over RL3 and falls with temperature,
+       so 2 of 30 samples at ss_3v0_85c_bcs fall under 22.5 dB.
+     - high
+     - Open. The pending row gain_crossed carries the nominal spread.
+     - The gain over 30 samples at the two worst crossings. Not yet run on
+       a repair.
+   * - L3
+     - The pair margin's sigma over mismatch is about twice the level
+       drop's.
+     - medium
+     - Open.
+     - The review record of the level scheme.
+   * - L4
+     - With hb_bias extracted, ngspice fell back to a transient operating
+       point in some runs.
+     - medium
+     - The cause was a fold in ngspice's gmin stepping where the
+       constant-gm core's off state vanishes, in the schematic as well as
+       the layout. The start-up pull-up M16 went from 0.5 um to 2 um wide
+       (2.5 uA), and the core no longer has an off state under the shunt
+       that gmin stepping applies (design failures record, section 15).
+     - The whole signoff run with hb_bias extracted, make crossed, and no
+       log with a transient operating point.
+   * - L5
+     - The macro's 45 MHz bandwidth floor has about 3 MHz left for the
+       output wiring.
+     - low
+     - Open, with the macro's assembly.
+     - The macro's bandwidth row.
+   * - S1
+     - A constant-gm current in stage 3 spreads 1.5 to 2.7 times over the
+       corners against a window of about 0.1 V between the switch overdrive
+       and stage 3's trough.
+     - high
+     - Stage 3's current stays on the switch replica.
+     - switch_overdrive and stage 3's margin rows.
+   * - S2
+     - A stage 3 level that moves with half of vdd puts stage 2 in triode at
+       the 3.6 V corners unless stage 1's level moves with it.
+     - high
+     - Open, with the level repair.
+     - stage2_pair_margin and stage2_tail_margin at fifteen corners.
+   * - S3
+     - A constant-gm current in stage 3 falls to 0.64 to 0.80 of nominal at
+       -40 C and worsens IM3 by 4 to 8 dB.
+     - medium
+     - As S1.
+     - The im3 row at the cold corners.

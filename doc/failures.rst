@@ -301,3 +301,30 @@ gmin stepping (signoff sim). The whole amplifier therefore simulates hb_bias
 from its schematic, while signoff/hb_bias.toml signs off its layout (DRC,
 LVS and its start-up row, extracted). The cause in the extracted netlist was
 not found, and the item stays in signoff/pending.
+
+15 Operating points lost with hb_bias extracted
+===============================================
+
+With hb_bias extracted, 22 of 199 operating points at the five locked
+corners fell back to ngspice's transient operating point (signoff sim, ac
+with its 8 mismatch samples, offset with up to 30, cmloop, every drawn cell
+extracted), against none with hb_bias from its schematic. Newton failed
+from the start in both netlists, and dynamic gmin stepping stalled near a
+node conductance of 5.2e-7 S. Ramped by hand as a node shunt at
+ss_3v0_85c, the constant-gm core sat almost off at 1.7 Mohm (0.3 mV across
+its resistor, start-up node at 0.77 V) and ran at 2.1 Mohm (65 mV): the
+continuation had a fold where the core's off state vanished. The schematic
+crossed that fold by a lucky step size, and the extracted netlist converged
+too once its capacitors, inert at DC, were deleted. The extraction's
+fingers, junctions and dummies did not cause the failure, and only changed
+which runs met the fold.
+
+The start-up pull-up M16 gave 0.68 uA at ss_3v0_85c, less than the
+leakage that gmin stepping puts on the start-up node, so the core had an off
+state all through the first steps. At 2 um / 4 um it gives 2.5 uA, and the
+core current rises smoothly as the shunt is ramped from 300 kohm to
+3 Mohm. ib1 and ibf did not move (1e-9 V at ss_3v0_85c, schematic
+operating point), because M17 still holds the start-up node at 24 mV. On
+the same set of benches, none of 105 operating points fell back
+(signoff sim, hb_bias extracted), and the whole amplifier now simulates
+hb_bias extracted.

@@ -28,7 +28,7 @@ set mirror_fingers  8
 set output_w        16
 set output_l        2
 set output_fingers  2
-set pullup_w        0.5
+set pullup_w        2
 set pullup_l        4
 set release_w       4
 set release_l       0.45

@@ -103,12 +103,12 @@ C {lab_pin.sym} 1060 660 0 1 {name=l60 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1100 690 0 0 {name=l61 sig_type=std_logic lab=ib1}
 C {lab_pin.sym} 1100 660 0 0 {name=l62 sig_type=std_logic lab=vdd}
 T {ib1 output, a quarter of the core branch} 1140 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=M16 l=4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 880 0 0 {name=M16 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 880 0 1 {name=l64 sig_type=std_logic lab=pg1}
 C {lab_pin.sym} 20 910 0 0 {name=l65 sig_type=std_logic lab=st}
 C {lab_pin.sym} 20 880 0 0 {name=l66 sig_type=std_logic lab=vdd}
-T {start-up pull-up from the reference, a few uA} 60 830 0 0 0.2 0.2 {}
+T {start-up pull-up from the reference, 2.5 uA: the core keeps no off state under gmin stepping} 60 830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 880 0 0 {name=M17 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 850 0 0 {name=l67 sig_type=std_logic lab=st}
 C {lab_pin.sym} 340 880 0 1 {name=l68 sig_type=std_logic lab=nc}
