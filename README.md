@@ -98,10 +98,13 @@ were caught in the run above.
 
 Ten crossed corners, which put slow devices against low-resistance passives,
 fast devices hot at the low supply and typical devices against either passive
-corner, are run outside CI by `make crossed` (sweeps/crossed.toml). It was not
-run to completion on this design. The level, headroom and ac benches ran at
-all fifteen corners by signoff sim, and the datasheet, sections 4.1 and 4.2,
-gives their figures.
+corner, are run outside CI by `make crossed` (sweeps/crossed.toml). On commit
+37df8c2, with every drawn cell extracted, it met all 280 rows at those
+corners in 43 minutes on 8 cores, and no run fell back to a transient
+operating point or stopped on its time step. The nominal gain there spans
+22.62 dB (ss_3v0_85c_bcs) to 24.09 dB (ff_3v6_m40c_wcs), and stage 3 keeps at
+least 0.173 V of pair margin (ff_3v6_m40c_wcs) and 0.184 V of tail margin
+(ss_3v0_85c_bcs). The datasheet, sections 4.1 and 4.2, gives the figures.
 
 The three largest contributors to the offset, from a chain mismatch run on
 the schematics at tt_3v3_27c with the mismatch of one group of devices at a
@@ -149,10 +152,11 @@ LVS match (Magic and netgen).
 | hb_cmfb | 13155 um2 | common-mode loop phase margin with hb_stage3 and the quad | at least 60 deg | 66.1 deg | ff_3v6_m40c | 71.5 deg |
 | hb_bias | 35471 um2 | start-up of ib1 and ibf from a 1 us ramp of vdd and iref | at most 10 us | 2.90 us | ss_3v0_85c | 2.29 us |
 
-signoff/hogback.toml simulates hb_stage1, hb_stage2, hb_stage3 and hb_cmfb
-extracted in every whole-amplifier row, and hb_bias from its schematic,
-because with its extracted netlist some operating points fell back to
-ngspice's transient solution (doc/failures.rst, section 14). The planted layout fault mirror_diode_drain of
+signoff/hogback.toml simulates all five drawn cells extracted in every
+whole-amplifier row. hb_bias was first simulated from its schematic, because
+with its extracted netlist some operating points fell back to ngspice's
+transient solution. The design failures record, section 15, gives the
+cause and its fix. The planted layout fault mirror_diode_drain of
 signoff/hb_stage1.toml lands the drain of the mirror diode M4 on the tail
 bus, and LVS catches it.
 
