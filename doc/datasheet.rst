@@ -24,15 +24,15 @@ common-mode loop with a switch-replica reference steers part of stage 3's
 tail. In test mode a tester drives the input through an rppd attenuator and
 reads each stage's output at DC on a differential test bus. The signal path
 and its bias (hb_stage1, hb_stage2, hb_stage3, hb_cmfb and hb_bias) are
-drawn. Every figure of the whole amplifier below is simulated with the four
-signal-path cells extracted (capacitance only) and hb_bias from its
-schematic, whose extracted netlist is signed off on its own.
+drawn. Every figure of the whole amplifier below is simulated with these
+five cells extracted (capacitance only) and the test network from its
+schematics.
 
 Every figure below names the run that made it and whether it is a model,
 schematic or extracted figure. "Whole run" means one whole
 `signoff run signoff/hogback.toml` on the sources of this release, in which
-hb_stage1, hb_stage2, hb_stage3 and hb_cmfb were simulated extracted from
-their layouts (capacitance only) and every other cell from its schematic.
+the five drawn cells were simulated extracted from their layouts
+(capacitance only) and every other cell from its schematic.
 Worst figures are over the five locked corners, and typical figures are at
 tt_3v3_27c.
 
@@ -99,7 +99,7 @@ tt_3v3_27c_bcs   tt       bcs       3.3 V  1.2 V   27 C    typical devices, low-
 ============================
 
 The table below gives the rows of the specification from the whole run
-(SIGNOFF PASS, every row met, in the `.ci/run` of commit d5f152e). The
+(SIGNOFF PASS, every row met, in the `.ci/run` of commit 2b65690). The
 mismatch rows draw 8 fixed seeds a corner, and the offset 30. The IM3 rows
 hold 0.8 V p-p of composite differential output, 0.4 V p-p a tone.
 
@@ -107,16 +107,16 @@ hold 0.8 V p-p of composite differential output, 0.4 V p-p a tone.
 Parameter                               Limit                Typical             Worst                 Corner
 ======================================  ===================  ==================  ====================  ==================
 Gain, source to load, 1 MHz             22.5 to 24.5 dB      23.42 dB            23.05 to 23.70 dB     ss_3v0_85c, ff
-Gain over mismatch, 40 samples          22.5 to 24.5 dB      sigma 0.097 dB      22.95 to 23.84 dB     ss_3v0_85c, ff
+Gain over mismatch, 40 samples          22.5 to 24.5 dB      sigma 0.065 dB      22.95 to 23.78 dB     ss_3v0_85c, ff
 -3 dB bandwidth                         at least 30 MHz      54.2 MHz            48.0 MHz              ss_3v0_85c
 Input noise density, 1 MHz              at most 8 nV/rtHz    3.98 nV/rtHz        4.68 nV/rtHz          ss_3v0_85c
-IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -54.0 dBc           -51.5 dBc             ss_3v0_m40c
-Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      23.32 dB            22.97 to 23.59 dB     ss_3v0_85c, ff
+IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -54.0 dBc           -51.4 dBc             ss_3v0_m40c
+Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      23.32 dB            22.96 to 23.59 dB     ss_3v0_85c, ff
 Common-mode loop phase margin           at least 55 deg      71.5 deg            66.0 deg              ff_3v6_m40c
-Supply current, reference excluded      at most 5 mA         4.48 mA             (typical only)
-Power-up settling, both orders          at most 10 us        0.10 us             0.95 us               ss_3v0_m40c
+Supply current, reference excluded      at most 5 mA         4.47 mA             (typical only)
+Power-up settling, both orders          at most 10 us        0.10 us             0.99 us               ss_3v0_m40c
 Test-mode gain error                    at most 0.3 dB       0.010 dB            0.016 dB              ss_3v0_m40c
-Offset sigma (stretch)                  at most 1.5 mV       1.01 mV             (typical only)
+Offset sigma (stretch)                  at most 1.5 mV       0.85 mV             (typical only)
 ======================================  ===================  ==================  ====================  ==================
 
 The design margins below are the project's own rows, from the headroom,
@@ -126,16 +126,16 @@ at +/-0.4 V for the margins).
 ======================================  ===================  ==================  ====================  ==================
 Parameter                               Limit                Typical             Worst                 Corner
 ======================================  ===================  ==================  ====================  ==================
-Pair Vds - Vdsat, any stage             at least 0.1 V       0.286 V             0.214 V (stage 3)     ss_3v0_m40c
+Pair Vds - Vdsat, any stage             at least 0.1 V       0.280 V             0.207 V (stage 3)     ss_3v0_m40c
 Tail Vds - Vdsat, any stage             at least 0.1 V       0.414 V             0.229 V (stage 1)     ss_3v0_85c
-Load switch overdrive at the crest      at least 0.15 V      0.392 V             0.352 V               ss_3v0_85c
-Level drop, vdd to stage 3's input      1.204 to 1.471 V     1.343 V             1.315 to 1.352 V      ss_3v0_m40c, ff
-Bandgap loop phase margin               at least 60 deg      74.2 deg            70.2 deg              ff_3v6_m40c
+Load switch overdrive at the crest      at least 0.15 V      0.392 V             0.354 V               ss_3v0_85c
+Level drop, vdd to stage 3's input      1.204 to 1.471 V     1.337 V             1.310 to 1.344 V      ss_3v0_m40c, ff
+Bandgap loop phase margin               at least 60 deg      73.2 deg            69.1 deg              ff_3v6_m40c
 Power-up output, offset cancelled       at most 1 dB         0.024 dB            0.033 dB              ss_3v0_m40c
 ======================================  ===================  ==================  ====================  ==================
 
 Figures 1 and 2 show the gain, phase and input noise density at the five
-corners (whole run, the four signal-path cells extracted).
+corners (whole run, the five drawn cells extracted).
 
 .. figure:: gain_phase.png
 
@@ -161,45 +161,53 @@ one diode node alone starts it. Stage 2 sinks 45 (ibf - 0.4 ib2) from R0,
 which over-cancels the constant-gm ib2 by the drop of its loads, so the
 whole drop follows ibf times a ratio of rppd resistors. The table below
 gives the drop, R0's own drop and the smallest margins of stage 3 at the
-crest and trough of 0.8 V p-p (signoff sim, level and headroom benches,
-hb_stage1, hb_stage2, hb_stage3 and hb_cmfb extracted, hb_bias from its
-schematic).
+crest and trough of 0.8 V p-p (level and headroom benches, the five drawn
+cells extracted, the locked corners from the whole run and the crossed
+ones from make crossed).
 
 ===================  ==========  ==========  ============  ============
 Corner               Whole drop  R0's drop   Stage 3 pair  Stage 3 tail
 ===================  ==========  ==========  ============  ============
-tt_3v3_27c           1.343 V     0.912 V     0.286 V       0.553 V
-ss_3v0_m40c          1.316 V     0.965 V     0.214 V       0.254 V
-ss_3v0_85c           1.330 V     0.849 V     0.284 V       0.242 V
-ff_3v6_m40c          1.352 V     0.971 V     0.295 V       0.866 V
-sf_3v6_m40c          1.342 V     0.970 V     0.239 V       0.762 V
+tt_3v3_27c           1.337 V     0.906 V     0.280 V       0.558 V
+ss_3v0_m40c          1.310 V     0.960 V     0.207 V       0.259 V
+ss_3v0_85c           1.326 V     0.846 V     0.278 V       0.244 V
+ff_3v6_m40c          1.344 V     0.963 V     0.288 V       0.872 V
+sf_3v6_m40c          1.336 V     0.964 V     0.233 V       0.768 V
 ss_3v0_85c_bcs       1.321 V     0.797 V     0.364 V       0.184 V
 ss_3v6_m40c          1.333 V     0.975 V     0.183 V       0.750 V
 ff_3v6_m40c_wcs      1.344 V     0.996 V     0.173 V       0.902 V
 ===================  ==========  ==========  ============  ============
 
-Over all fifteen corners the whole drop stays within 1.316 to 1.352 V, 2.0%
-under and 0.7% over its typical value, and stage 3 keeps at least 0.178 V
-(pair) and 0.180 V (tail), stage 2 at least 0.202 V (pair, fs_3v0_m40c) and
-0.228 V (tail, ss_3v0_85c_bcs). R0's drop moves from 12% under to 10% over
-its typical value, by design, because it offsets the RL2 drop. Over 8
-mismatch samples the whole drop had a sigma of 12 mV at tt_3v3_27c, and
-stage 3's pair margin at ff_3v6_m40c_wcs, whose nominal then was 0.175 V,
-fell to 0.127 V (signoff sim, an earlier revision of the bandgap, every cell
-from its schematic), so the 0.15 V aim is not held over mismatch at that
-corner. With hb_bias extracted the generator's loop keeps 68.5 to 76.3
-degrees of phase margin (bgloop bench, five corners).
+Over all fifteen corners the whole drop stays within 1.310 to 1.344 V, 2.1%
+under and 0.5% over its typical value, and stage 3 keeps at least 0.173 V
+(pair, ff_3v6_m40c_wcs) and 0.184 V (tail, ss_3v0_85c_bcs), stage 2 at least
+0.208 V (pair, fs_3v0_m40c) and 0.228 V (tail, ss_3v0_85c_bcs). R0's drop
+moves from 12% under to 10% over its typical value, by design, because it
+offsets the RL2 drop.
+
+Over 30 mismatch samples of seed 7 (signoff sim, headroom, every drawn
+cell extracted) the 0.15 V aim is not held. Stage 3's pair margin falls to
+0.101 V at ff_3v6_m40c_wcs (sigma 38.5 mV) and 0.142 V at ss_3v0_m40c
+(sigma 34.9 mV), and its tail margin to 0.147 V at ss_3v0_85c_bcs (sigma
+16.3 mV). Stage 2 keeps at least 0.168 V (pair, ff_3v6_m40c_wcs) and
+0.200 V (tail, ss_3v0_85c_bcs) over the same samples. The generator's loop
+keeps 69.1 to 76.7 degrees of phase margin (bgloop bench, whole run).
 
 4.2 Gain over the crossed corners
 ---------------------------------
 
 At the five locked corners the gain is held by the constant-gm bias of
 stages 1 and 2 and the degeneration of stage 3. Over the fifteen corners it
-spans 22.63 dB (ss_3v0_85c_bcs) to 24.09 dB (ff_3v6_m40c_wcs) at the nominal point
-(signoff sim, ac, the four signal-path cells extracted and hb_bias from its
-schematic). The mismatch samples of the crossed corners were not run on the
-final design. The aim of 23.0 to 24.0 dB over the fifteen nominal corners is
-not reached.
+spans 22.62 dB (ss_3v0_85c_bcs) to 24.09 dB (ff_3v6_m40c_wcs) at the
+nominal point (make crossed, every drawn cell extracted), so the aim of 23.0
+to 24.0 dB over the fifteen nominal corners is not reached. Over 30
+mismatch samples of seed 7 (signoff sim, ac) the gain lies within 22.34 to
+22.80 dB at ss_3v0_85c_bcs (sigma 0.103 dB), with three samples under the
+specification's 22.5 dB, and within 23.68 to 24.28 dB at ff_3v6_m40c_wcs
+(sigma 0.142 dB). The same seed with hb_bias from its schematic gave 22.49
+to 22.72 dB at ss_3v0_85c_bcs (sigma 0.066 dB). Extracted, hb_bias draws
+its mismatch finger by finger and shifts the draws of every other cell, and
+which of the two raised the sigma has not been isolated.
 
 The three stages move together. From low- to high-resistance passives each
 stage's gain rises by 1.3 to 2.0%, and from 3.0 V to 3.6 V stages 1 and 2
@@ -243,10 +251,10 @@ the whole run. The noise error is the model against the whole amplifier's
 Corner         Gain (dB)  Noise, 1 MHz (nV/rtHz)  Transistors, 1 MHz  Noise error (dB)  Noise 0.1-20 MHz (uV rms)  IM3 0.8 V p-p (dBc)  SFDR 0.2 V p-p (dB)
 =============  =========  ======================  ==================  ================  =========================  ===================  ===================
 tt_3v3_27c     23.42      3.98                    3.98                0.009             17.8                       -54.9                76.7
-ss_3v0_m40c    23.51      3.75                    3.75                0.005             16.7                       -53.0                74.8
-ss_3v0_85c     23.05      4.67                    4.68                0.012             20.9                       -57.2                79.1
+ss_3v0_m40c    23.50      3.75                    3.75                0.005             16.8                       -53.1                74.9
+ss_3v0_85c     23.05      4.67                    4.68                0.012             20.9                       -57.2                79.0
 ff_3v6_m40c    23.70      3.29                    3.29                0.006             14.7                       -53.6                75.3
-sf_3v6_m40c    23.63      3.54                    3.54                0.005             15.8                       -53.4                75.2
+sf_3v6_m40c    23.63      3.54                    3.54                0.005             15.8                       -53.5                75.2
 =============  =========  ======================  ==================  ================  =========================  ===================  ===================
 
 The model's noise is built from each stage's simulated output noise, so the
@@ -257,7 +265,7 @@ pole, so it counts the flicker of 1 MHz over the whole band. Integrated from
 0.1 to 20 MHz it reads 0.86 to 1.08 dB above a transistor .noise integration
 (17.9 against 16.1 uV rms at tt_3v3_27c, model bench against the noise
 bench, schematic). The model keeps only the cubic term of
-each stage, so its IM3 at 0.8 V p-p is optimistic by 0.9 to 2.0 dB against
+each stage, so its IM3 at 0.8 V p-p is optimistic by 0.8 to 1.7 dB against
 the transistors. Figure 3 shows the
 model's IM3 against output level with the transistor figures at 0.8 V p-p.
 
@@ -300,7 +308,7 @@ slack is about 39 ns).
 7 Power-up
 ==========
 
-The amplifier settles within 0.95 us of vdd reaching 90% in either supply
+The amplifier settles within 0.99 us of vdd reaching 90% in either supply
 order, with trst_n left open (whole run). The bandgap in hb_bias sets the
 slowest corner (ss_3v0_m40c). While vddd is absent the level
 shifters hold the normal-mode state, and every flip-flop of the test logic is
@@ -317,14 +325,14 @@ The signal path and its bias are drawn in Magic, one short script a cell on
 shared drawing procedures, and each cell is signed off on its own with DRC
 (the kit's KLayout deck), LVS (Magic and netgen) and one row that its
 capacitance-only extraction can move. The table below gives the figures of
-the `.ci/run` of commit d5f152e (SIGNOFF PASS for every cell, extracted).
+the `.ci/run` of commit 2b65690 (SIGNOFF PASS for every cell, extracted).
 
 ===========  =========  ================================================  ===================  ============================
 Cell         Area       Row                                               Limit                Worst, extracted
 ===========  =========  ================================================  ===================  ============================
 hb_stage1    8501 um2   input-referred stage noise, 1 MHz                 at most 7.0 nV/rtHz  3.64 nV/rtHz, ss_3v0_85c
 hb_stage2    11854 um2  pole driving hb_stage3                            at least 120 MHz     253.8 MHz, ss_3v0_85c
-hb_stage3    4436 um2   bandwidth from stage 2's outputs to the load      at least 60 MHz      64.8 MHz, ss_3v0_85c
+hb_stage3    4435 um2   bandwidth from stage 2's outputs to the load      at least 60 MHz      64.8 MHz, ss_3v0_85c
 hb_cmfb      13155 um2  common-mode loop phase margin                     at least 60 deg      66.1 deg, ff_3v6_m40c
 hb_bias      35471 um2  start-up of ib1 and ibf from a supply ramp        at most 10 us        2.90 us, ss_3v0_85c
 ===========  =========  ================================================  ===================  ============================

@@ -219,10 +219,10 @@ what covers it now.
        voltage times a ratio of rppd resistors (section 4 below, and the
        design failures record, section 12).
      - Rows level_drop and bias_loop_margin, and the headroom rows with
-       stage 3's at least 0.15 V. The level and headroom benches ran at all
-       fifteen corners by signoff sim with stages 1, 2 and 3 and hb_cmfb
-       extracted (datasheet, section 4.1). make crossed was not run to
-       completion on the final design.
+       stage 3's at least 0.15 V. make crossed met every row at the ten
+       crossed corners on commit 37df8c2 with the five drawn cells
+       extracted, and the whole run met them at the locked five (datasheet,
+       section 4.1).
    * - V2
      - hb_cmfb's 100 uA PMOS tail had about 0.3 V of Vds and no bench gauged
        it.
@@ -237,10 +237,11 @@ what covers it now.
      - The kit draws one L mismatch per instance, so an extracted stage of
        many devices averages it while a schematic stage does not.
      - medium
-     - Open until stages 2 and 3 are drawn and extracted like stage 1. The
-       datasheet quotes the mismatch sigma of the present split.
-     - gain_mismatch and offset_sigma with every stage extracted, not yet
-       run.
+     - Every stage and hb_bias are drawn and simulated extracted, so each
+       finger draws its own mismatch in every cell alike. The datasheet
+       quotes the sigma of the extracted netlists.
+     - gain_mismatch (22.95 to 23.78 dB) and offset_sigma (0.85 mV) in the
+       whole run of commit 2b65690, every drawn cell extracted.
    * - V4
      - Stage 3's pair at L = 0.45 um carried 0.76 mV of the 1.14 mV offset.
      - low
@@ -421,14 +422,20 @@ first table). Only L4 is closed so far.
      - high
      - Open.
      - Stage 3's margin rows over mismatch, a 30-sample run at the
-       narrowest corners. Not yet run on a repair.
+       narrowest corners. With hb_bias extracted, 30 samples of seed 7 give
+       a lowest pair margin of 0.101 V at ff_3v6_m40c_wcs and a lowest tail
+       margin of 0.147 V at ss_3v0_85c_bcs (signoff sim, headroom). Not yet
+       run on a repair.
    * - L2
      - Stage 3's gain follows a Vgs over RL3 and falls with temperature,
        so 2 of 30 samples at ss_3v0_85c_bcs fall under 22.5 dB.
      - high
-     - Open. The pending row gain_crossed carries the nominal spread.
-     - The gain over 30 samples at the two worst crossings. Not yet run on
-       a repair.
+     - Open. The pending row gain_crossed carries the nominal spread and
+       the samples.
+     - The gain over 30 samples at the two worst crossings. With hb_bias
+       extracted, 3 of 30 samples of seed 7 fall under 22.5 dB at
+       ss_3v0_85c_bcs (lowest 22.34 dB, signoff sim, ac). Not yet run on a
+       repair.
    * - L3
      - The pair margin's sigma over mismatch is about twice the level
        drop's.

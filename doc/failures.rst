@@ -325,6 +325,7 @@ state all through the first steps. At 2 um / 4 um it gives 2.5 uA, and the
 core current rises smoothly as the shunt is ramped from 300 kohm to
 3 Mohm. ib1 and ibf did not move (1e-9 V at ss_3v0_85c, schematic
 operating point), because M17 still holds the start-up node at 24 mV. On
-the same set of benches, none of 105 operating points fell back
-(signoff sim, hb_bias extracted), and the whole amplifier now simulates
-hb_bias extracted.
+the same benches, with the offset samples cut short, none of 105 operating
+points fell back (signoff sim, hb_bias extracted). The whole amplifier now
+simulates hb_bias extracted, and make crossed met every row at the ten
+crossed corners with no transient operating point in any log.

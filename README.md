@@ -36,44 +36,45 @@ are off, in the break cycle of every change of test setting.
 ## Results
 
 The figures below come from the whole `signoff run signoff/hogback.toml`
-of one `.ci/run` on a fresh clone of commit d5f152e (1269 s of
-specification checks at -j 8, all three planted faults caught, about 29 minutes in all). hb_stage1, hb_stage2, hb_stage3
-and hb_cmfb were simulated extracted from their layouts (capacitance only),
-and every other cell, hb_bias among them, from its schematic. Each row gives
-the worst figure over the five locked corners, the corner where it falls,
-and the typical figure at tt_3v3_27c. The mismatch rows draw 8 fixed seeds
-a corner (30 for the offset). The datasheet (doc/datasheet.rst) gives the
-same figures with plots.
+of one `.ci/run` on a fresh clone of commit 2b65690 (1133 s of
+specification checks at -j 8, all three planted faults caught, 22 minutes
+44 seconds in all). The five drawn cells (hb_stage1, hb_stage2, hb_stage3,
+hb_cmfb and hb_bias) were simulated extracted from their layouts
+(capacitance only), and the test network from its schematics. Each row
+gives the worst figure over the five locked corners, the corner where it
+falls, and the typical figure at tt_3v3_27c. The mismatch rows draw 8 fixed
+seeds a corner (30 for the offset). The datasheet (doc/datasheet.rst) gives
+the same figures with plots.
 
 | Row | Limit | Worst | at | tt_3v3_27c |
 |---|---|---|---|---|
 | gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.05 to 23.70 dB | ss_3v0_85c, ff_3v6_m40c | 23.42 dB |
-| gain_mismatch, 40 samples | 22.5 to 24.5 dB | 22.95 to 23.84 dB | ss_3v0_85c s8, ff_3v6_m40c s4 | sigma 0.097 dB |
+| gain_mismatch, 40 samples | 22.5 to 24.5 dB | 22.95 to 23.78 dB | ss_3v0_85c s5, ff_3v6_m40c s4 | sigma 0.065 dB (8 samples) |
 | bandwidth, -3 dB | at least 30 MHz | 48.0 MHz | ss_3v0_85c | 54.2 MHz |
 | noise, input-referred, 1 MHz | at most 8 nV/rtHz | 4.68 nV/rtHz | ss_3v0_85c | 3.98 nV/rtHz |
-| im3, 4.9 and 5.1 MHz, 0.8 V p-p composite | at most -45 dBc | -51.5 dBc | ss_3v0_m40c | -54.0 dBc |
+| im3, 4.9 and 5.1 MHz, 0.8 V p-p composite | at most -45 dBc | -51.4 dBc | ss_3v0_m40c | -54.0 dBc |
 | cm_phase_margin | at least 55 deg | 66.0 deg | ff_3v6_m40c | 71.5 deg |
 | test_gain, test-mode against normal gain | at most 0.3 dB | 0.016 dB | ss_3v0_m40c | 0.010 dB |
-| supply_current (typical corner only) | at most 5 mA | | | 4.48 mA |
+| supply_current (typical corner only) | at most 5 mA | | | 4.47 mA |
 | function_typical, transient, 0.8 V p-p | 22.5 to 24.5 dB | | | 23.32 dB |
-| function, transient, 0.8 V p-p | 22.5 to 24.5 dB | 22.97 to 23.59 dB | ss_3v0_85c, ff_3v6_m40c | 23.32 dB |
-| startup, both supply orders | at most 10 us | 0.95 us | ss_3v0_m40c | 0.10 us |
+| function, transient, 0.8 V p-p | 22.5 to 24.5 dB | 22.96 to 23.59 dB | ss_3v0_85c, ff_3v6_m40c | 23.32 dB |
+| startup, both supply orders | at most 10 us | 0.99 us | ss_3v0_m40c | 0.10 us |
 | startup_output, offset cancelled | at most 1 dB | 0.033 dB | ss_3v0_m40c | 0.024 dB |
-| level_drop, vdd to stage 3's input | 1.204 to 1.471 V | 1.315 to 1.352 V | ss_3v0_m40c, ff_3v6_m40c | 1.343 V |
-| bias_loop_margin, bandgap loop | at least 60 deg | 70.2 deg | ff_3v6_m40c | 74.2 deg |
-| pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.214 V (stage 3) | ss_3v0_m40c | 0.286 V |
+| level_drop, vdd to stage 3's input | 1.204 to 1.471 V | 1.310 to 1.344 V | ss_3v0_m40c, ff_3v6_m40c | 1.337 V |
+| bias_loop_margin, bandgap loop | at least 60 deg | 69.1 deg | ff_3v6_m40c | 73.2 deg |
+| pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.207 V (stage 3) | ss_3v0_m40c | 0.280 V |
 | tail_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.229 V (stage 1) | ss_3v0_85c | 0.414 V |
-| switch_overdrive at the output crest | at least 0.15 V | 0.352 V | ss_3v0_85c | 0.392 V |
+| switch_overdrive at the output crest | at least 0.15 V | 0.354 V | ss_3v0_85c | 0.392 V |
 | model_noise, model against transistors, 1 MHz | at most 1 dB | 0.012 dB | ss_3v0_85c | 0.009 dB |
 | logic_bench, logic_reset (Icarus, RTL) | 0, 0 | | | 0, 0 |
 | flow_routed, routing and antenna violations | 0 | | | 0 |
 | flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | | | 0.391 ns, 0.121 ns |
-| offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 1.01 mV |
-| sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 74.8 dB | ss_3v0_m40c | 76.7 dB |
+| offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 0.85 mV |
+| sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 74.9 dB | ss_3v0_m40c | 76.7 dB |
 
 The headroom bench also prints the margin of each stage (project rows
 stage1_pair_margin to stage3_tail_margin, stage 3's held to at least
-0.15 V), all at least 0.21 V in the same run, and of hb_cmfb's tails, error
+0.15 V), all at least 0.20 V in the same run, and of hb_cmfb's tails, error
 pair and mirror (cmfb_tail_margin, cmfb_pair_margin and cmfb_mirror_margin,
 at least 0.34 V). Every margin comes from gauge devices held at the node
 voltages of its device, so it stays readable once the cell is extracted.
@@ -81,9 +82,9 @@ voltages of its device, so it stays readable once the cell is extracted.
 The model figures are from the model bench (model, parameters from block
 benches at each corner), the flow figures from the stock OpenROAD flow at
 its slow and fast corners, and the rest from the transistors. signoff/pending
-holds two items: the gain over the crossed corners, which misses the aim of
-23.5 +/- 0.5 dB, and hb_bias, which the whole amplifier simulates from its
-schematic.
+holds one item, the gain over the crossed corners, which misses the aim of
+23.5 +/- 0.5 dB and, over mismatch at ss_3v0_85c_bcs, the specification's
+22.5 dB.
 
 Three planted faults are patches that signoff applies to a copy, each of
 which says in its first lines that it is a deliberate test bug. All three
@@ -148,7 +149,7 @@ LVS match (Magic and netgen).
 |---|---|---|---|---|---|---|
 | hb_stage1 | 8501 um2 | input-referred noise at 1 MHz, hb_bias and hb_stage2 around it | at most 7.0 nV/rtHz | 3.64 nV/rtHz | ss_3v0_85c | 3.12 nV/rtHz |
 | hb_stage2 | 11854 um2 | pole driving hb_stage3, from hb_stage1's outputs | at least 120 MHz | 253.8 MHz | ss_3v0_85c | 286.9 MHz |
-| hb_stage3 | 4436 um2 | bandwidth from stage 2's outputs to the switch quad | at least 60 MHz | 64.8 MHz | ss_3v0_85c | 74.2 MHz |
+| hb_stage3 | 4435 um2 | bandwidth from stage 2's outputs to the switch quad | at least 60 MHz | 64.8 MHz | ss_3v0_85c | 74.2 MHz |
 | hb_cmfb | 13155 um2 | common-mode loop phase margin with hb_stage3 and the quad | at least 60 deg | 66.1 deg | ff_3v6_m40c | 71.5 deg |
 | hb_bias | 35471 um2 | start-up of ib1 and ibf from a 1 us ramp of vdd and iref | at most 10 us | 2.90 us | ss_3v0_85c | 2.29 us |
 
