@@ -108,7 +108,8 @@ C {lab_pin.sym} 20 850 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 880 0 1 {name=l64 sig_type=std_logic lab=pg1}
 C {lab_pin.sym} 20 910 0 0 {name=l65 sig_type=std_logic lab=st}
 C {lab_pin.sym} 20 880 0 0 {name=l66 sig_type=std_logic lab=vdd}
-T {start-up pull-up from the reference, 2.5 uA: the core keeps no off state under gmin stepping} 60 830 0 0 0.2 0.2 {}
+T {start-up pull-up, 2.5 uA, so the core
+has no off state in gmin stepping} 60 810 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 880 0 0 {name=M17 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 850 0 0 {name=l67 sig_type=std_logic lab=st}
 C {lab_pin.sym} 340 880 0 1 {name=l68 sig_type=std_logic lab=nc}
