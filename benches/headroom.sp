@@ -79,8 +79,8 @@ xstage3_m1 held_outp    held_s2p  held_s3_sp 0 sg13_hv_nmos w=160u l=0.45u ng=16
 xstage3_m2 held_outn    held_s2n  held_s3_sn 0 sg13_hv_nmos w=160u l=0.45u ng=16 $ hb_stage3 M2
 xstage3_m3 held_s3_sp   held_ib3  0          0 sg13_hv_nmos w=80u  l=1u    ng=8  $ hb_stage3 M3
 xstage3_m4 held_s3_sn   held_ib3  0          0 sg13_hv_nmos w=80u  l=1u    ng=8  $ hb_stage3 M4
-xstage3_m5 held_s3_sp   held_vctl 0          0 sg13_hv_nmos w=35u  l=1u    ng=4  $ hb_stage3 M5
-xstage3_m6 held_s3_sn   held_vctl 0          0 sg13_hv_nmos w=35u  l=1u    ng=4  $ hb_stage3 M6
+xstage3_m5 held_s3_sp   held_vctl 0          0 sg13_hv_nmos w=50u  l=1u    ng=4  $ hb_stage3 M5
+xstage3_m6 held_s3_sn   held_vctl 0          0 sg13_hv_nmos w=50u  l=1u    ng=4  $ hb_stage3 M6
 
 * ----------------------------------------------------------------------------
 * Common-mode amplifier gauges
@@ -109,28 +109,12 @@ set wr_singlescale
 set swing = 0.4
 
 * ----------------------------------------------------------------------------
-* Inputs that put the load at the crest and the trough
+* One sweep through the trough and the crest
 * ----------------------------------------------------------------------------
-
-save v(lp) v(ln)
-dc vsp -0.1 0.1 2m
-let vod = v(lp) - v(ln)
-let crest_target = $swing
-let trough_target = -$swing
-meas dc crest_input when vod=crest_target
-meas dc trough_input when vod=trough_target
-
-* ----------------------------------------------------------------------------
-* Both states in one sweep of two points
-* ----------------------------------------------------------------------------
-* The sweep stops a little past the crest, because the six digits that reach
-* the dc line can round the step up and drop the crest point.
-
-let step = crest_input - trough_input
-let stop = crest_input + 1e-3 * step
-set trough = "$&trough_input"
-set stop = "$&stop"
-set step = "$&step"
+* The input runs past both states, which lie near +/-13 mV (the load's
+* +/-0.4 V over a gain of 22.5 to 24.5 dB is +/-15 to +/-12 mV a side, plus
+* the offset). The post reads each state where the load crosses +/-swing,
+* linear between two points 2 mV apart, so one operating point serves both.
 
 save v(lp) v(ln)
 + @n.xshort1.nsg13_hv_nmos[vsat] @n.xlong1.nsg13_hv_nmos[vsat]
@@ -145,14 +129,14 @@ save v(lp) v(ln)
 + @n.xcmfb_m7.nsg13_hv_pmos[vsat] @n.xcmfb_m8.nsg13_hv_pmos[vsat]
 + @n.xcmfb_m9.nsg13_hv_nmos[vsat] @n.xcmfb_m10.nsg13_hv_nmos[vsat]
 + @n.xload.xq1.nsg13_hv_nmos[vgt] @n.xload.xq2.nsg13_hv_nmos[vgt]
-dc vsp $trough $stop $step
+dc vsp -0.03 0.03 2m
 
 * ----------------------------------------------------------------------------
 * Margins (Vds - Vdsat) and switch overdrive (Vgs - Vth)
 * ----------------------------------------------------------------------------
 
 let held  = v(lp) - v(ln)
-let swing = $swing
+let swing = held * 0 + $swing
 
 let stage1_pair_short1 = @n.xshort1.nsg13_hv_nmos[vsat]
 let stage1_pair_long1  = @n.xlong1.nsg13_hv_nmos[vsat]

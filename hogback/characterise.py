@@ -46,6 +46,14 @@ RPPD_TC1_K       = 170e-6
 RPPD_NOMINAL_C   = 27.0
 RPPD_FACTOR      = {"typ": 1.0, "wcs": 1.1, "bcs": 0.9}
 
+# rhigh, from the kit's resistor models: sheet 1360 ohm (1020 and 1700 at
+# the bcs and wcs corners), 80 ohm um a head, -2300 ppm/K and 2.1 ppm/K2
+RHIGH_SHEET_OHM  = 1360.0
+RHIGH_HEAD_OHM_M = 160e-6
+RHIGH_TC1_K      = -2300e-6
+RHIGH_TC2_K2     = 2.1e-6
+RHIGH_FACTOR     = {"typ": 1.0, "wcs": 1700.0 / 1360.0, "bcs": 1020.0 / 1360.0}
+
 CELLS = ("hb_bias", "hb_stage1", "hb_stage2", "hb_stage3", "hb_cmfb")
 
 
@@ -91,7 +99,7 @@ class StageBench:
     controls: str       # bias and control nets
     tail: str = None    # inner nets of a stage whose Rs carries DC
     load_top: str = None
-    bridge: str = None  # Rs between the two sources, read from the sheet
+    bridge: tuple = ()  # resistors in series between the two sources, read from the sheet
 
     @property
     def line(self):
@@ -118,7 +126,7 @@ STAGES = (
     StageBench("stage2", "xs2", "hb_stage2", ("s1p", "s1n"), ("s2p", "s2n"),   "ib2 ibf",
                tail="tail", load_top="cm2"),
     StageBench("stage3", "xs3", "hb_stage3", ("s2p", "s2n"), ("outp", "outn"), "ib3 vctl",
-               bridge="XR3"),
+               bridge=("XR3", "XR8", "XR9")),
 )
 
 
@@ -168,6 +176,17 @@ def device_geometry(cell, name):
     raise CharacteriseError(f"{path}: no device {name}")
 
 
+def device_model(cell, name):
+    """Model name of one resistor line (XR name a b body model w= l=) in a leaf-cell netlist."""
+    for line in cell_text(cell).splitlines():
+        words = line.split()
+        if words and words[0] == name:
+            if len(words) < 5 or "=" in words[4]:
+                raise CharacteriseError(f"{NETLIST_DIR / f'{cell}.spice'}: garbled device line: {line}")
+            return words[4]
+    raise CharacteriseError(f"{NETLIST_DIR / f'{cell}.spice'}: no device {name}")
+
+
 def pair_devices(text, cell):
     """Devices of a cell's netlist with their gate on inp, the fingers of an extracted pair."""
     names, inside = [], False
@@ -189,6 +208,31 @@ def rppd_ohm(width_m, length_m, corner, count=1.0):
     nominal = RPPD_SHEET_OHM * length_m / width_m + RPPD_HEAD_OHM_M / width_m
     scale = RPPD_FACTOR[corner.res] * (1.0 + RPPD_TC1_K * (corner.temp_c - RPPD_NOMINAL_C))
     return nominal * scale / count
+
+
+def rhigh_ohm(width_m, length_m, corner, count=1.0):
+    """rhigh resistance from the sheet, scaled to the corner and its temperature."""
+    nominal = RHIGH_SHEET_OHM * length_m / width_m + RHIGH_HEAD_OHM_M / width_m
+    rise = corner.temp_c - RPPD_NOMINAL_C
+    scale = RHIGH_FACTOR[corner.res] * (1.0 + RHIGH_TC1_K * rise + RHIGH_TC2_K2 * rise ** 2)
+    return nominal * scale / count
+
+
+POLY_OHM = {"rppd": rppd_ohm, "rhigh": rhigh_ohm}
+
+
+def bridge_ohm(cell, names, corner):
+    """Series resistance of a cell's poly resistors, each from its own sheet."""
+    if not names:
+        raise CharacteriseError(f"{cell}: no resistor between the sources")
+    total = 0.0
+    for name in names:
+        model = device_model(cell, name)
+        if model not in POLY_OHM:
+            raise CharacteriseError(f"{cell}: {name} is a {model}, not rppd or rhigh")
+        width, length, count = device_geometry(cell, name)
+        total += POLY_OHM[model](width, length, corner, count)
+    return total
 
 
 def deck_header(title, corner, folder, sources=None):
@@ -510,8 +554,7 @@ def read_chain(corner, folder):
             rs = (value["vsource"] - value["vtail"]) / value["ids"]
             rl = (value["vtop"] - value["vdrain"]) / value["ids"]
         else:
-            width, length, count = device_geometry(stage.cell, stage.bridge)
-            rs = rppd_ohm(width, length, corner, count) / 2.0
+            rs = bridge_ohm(stage.cell, stage.bridge, corner) / 2.0
             rl = None
         f = 1.0 + gm_eff * rs
         a_closed = gain_at(frequency, gain, GAIN_FREQUENCY)

@@ -8,6 +8,8 @@ import os
 import re
 import sys
 
+import numpy as np
+
 from hogback import measure
 
 FSIG = 5e6
@@ -60,7 +62,12 @@ def powerup(folder):
 
 
 def headroom(folder):
-    """Smallest Vds - Vdsat of each group of devices, and the smallest switch overdrive, over both states."""
+    """Smallest Vds - Vdsat of each group of devices, and the smallest switch overdrive, over both states.
+
+    The deck sweeps the input through the trough and the crest; each state is
+    read where the load voltage `held` crosses -swing and +swing, every column
+    linear between the two rows around the crossing.
+    """
     path = os.path.join(folder, "headroom.dat")
     columns = measure.read_columns(path)
     for name in ("held", "swing"):
@@ -68,25 +75,24 @@ def headroom(folder):
             raise measure.MeasureError(f"{path}: no column {name}")
 
     held, swing = columns.pop("held"), columns.pop("swing")
-    columns.pop("v-sweep", None)
-    if len(held) != 2:
-        raise measure.MeasureError(f"{path}: {len(held)} states, not a crest and a trough")
-    trough, crest = held.argmin(), held.argmax()
-    if (swing <= 0).any() or abs(held[crest] - swing[crest]) > HOLD_TOLERANCE \
-            or abs(held[trough] + swing[trough]) > HOLD_TOLERANCE:
-        raise measure.MeasureError(f"{path}: the load is held at {held[trough]:.4f} and {held[crest]:.4f} V, "
-                                   f"not at -{swing[trough]:g} and {swing[crest]:g} V")
+    sweep = columns.pop("v-sweep", None)
+    if (swing <= 0).any() or np.ptp(swing) > 0:
+        raise measure.MeasureError(f"{path}: the swing is {swing.min():g} to {swing.max():g} V, not one positive value")
+    target = swing[0]
+    trough = _held_state(path, held, -target)
+    crest = _held_state(path, held, target)
 
     # PMOS columns arrive as Vsd - |Vdsat|, so every margin has the same sign
     groups = [(stage, role) for stage in STAGES for role in ROLES] + [("cmfb", role) for role in CMFB_ROLES]
     margins = {group: [] for group in groups}
     overdrive = []
     for name, values in columns.items():
+        states = min(_at(values, trough), _at(values, crest))
         match = MARGIN_COLUMN.fullmatch(name)
         if match and match.groups() in margins:
-            margins[match.groups()].append(values.min())
+            margins[match.groups()].append(states)
         elif SWITCH_COLUMN.fullmatch(name):
-            overdrive.append(values.min())
+            overdrive.append(states)
         else:
             raise measure.MeasureError(f"{path}: unknown column {name}")
     for (group, role), found in margins.items():
@@ -104,6 +110,31 @@ def headroom(folder):
     for role in CMFB_ROLES:
         print(f"cmfb_{role}_v = {worst['cmfb', role]:.4f}")
     print(f"switch_overdrive_v = {min(overdrive):.4f}")
+    if sweep is not None:
+        print(f"trough_input = {_at(sweep, trough):.6f}")
+        print(f"crest_input = {_at(sweep, crest):.6f}")
+
+
+def _held_state(path, held, target):
+    """Row and fraction (k, f) where held crosses target once; a lone row within HOLD_TOLERANCE stands for itself."""
+    side = np.sign(held - target)
+    crossings = [k for k in range(len(held) - 1)
+                 if side[k] * side[k + 1] < 0 or (side[k + 1] == 0 and side[k] != 0)]
+    if len(crossings) > 1:
+        raise measure.MeasureError(f"{path}: the load crosses {target:g} V {len(crossings)} times")
+    if crossings:
+        k = crossings[0]
+        return k, (target - held[k]) / (held[k + 1] - held[k])
+    k = int(np.argmin(abs(held - target)))
+    if abs(held[k] - target) > HOLD_TOLERANCE:
+        raise measure.MeasureError(f"{path}: the load is held at {held.min():.4f} to {held.max():.4f} V, "
+                                   f"never at {target:g} V")
+    return k, 0.0
+
+
+def _at(values, state):
+    k, f = state
+    return values[k] if f == 0 else values[k] + f * (values[k + 1] - values[k])
 
 
 def _last_periods(time, first, second, frequency, periods):

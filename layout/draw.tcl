@@ -58,6 +58,12 @@ proc rppd {w l vias} {
         params [list w $w l $l m 1 nx 1 guard 0 bar 0 vias $vias doports 0]]
 }
 
+# rhigh, drawn by the kit's generator as rppd is, 0.86 um of heads over l
+proc rhigh {w l vias} {
+    return [dict create device rhigh w $w width $w \
+        params [list w $w l $l m 1 nx 1 guard 0 bar 0 vias $vias doports 0]]
+}
+
 # a row of gencells centred on x = 0 with its lower edge at y
 proc place_row {y gap parts} {
     return [place_from [expr {-[row_width $gap $parts] / 2.0}] $y $gap $parts]

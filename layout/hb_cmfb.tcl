@@ -10,17 +10,16 @@ set sense_w         1
 set sense_l         154.5
 set bypass_w        5.8
 set bypass_l        5.8
-set ref_w           4
-set ref_l           1
+set unit_w          2
+set unit_l          4
+set ref_units       4
 set replica_w       20
 set replica_l       0.45
 set replica_fingers 2
 set shift_w         1
-set shift_l         86.785
-set sink_w          1.6
-set sink_l          1
-set bias_w          2
-set bias_l          1
+set shift_l         76.4
+set sink_units      2
+set bias_units      2
 set diode_w         32
 set diode_l         1
 set diode_fingers   4
@@ -32,8 +31,8 @@ set degen_l         38.4
 set pair_w          40
 set pair_l          0.5
 set pair_fingers    4
-set mirror_w        4
-set mirror_l        1
+set mirror_w        8
+set mirror_l        2
 set comp_w          28
 set comp_l          28
 
@@ -73,14 +72,15 @@ load hb_cmfb -silent
 # NMOS row
 # ----------------------------------------------------------------------------
 # M9 and M10 in halves, A B B A between two dummies, then the bias
-# devices M1, M3, M4 and the switch replica M2.
+# devices M1, M3 and M4, all of one 2 um unit at one L so that their
+# ratios hold over temperature, and the switch replica M2.
 
 set mirror_unit  [mos [expr {$mirror_w / 2.0}] $mirror_l 1 $device_opts]
 set mirror_dummy [mos [expr {$mirror_w / 2.0}] $mirror_l 1 $dummy_opts]
 set nmos_parts [list nd_l $mirror_dummy m9_a $mirror_unit m10_a $mirror_unit \
     m10_b $mirror_unit m9_b $mirror_unit nd_r $mirror_dummy \
-    m1 [mos $ref_w $ref_l 1 $device_opts] m3 [mos $sink_w $sink_l 1 $device_opts] \
-    m4 [mos $bias_w $bias_l 1 $device_opts] \
+    m1 [mos $unit_w $unit_l $ref_units $device_opts] m3 [mos $unit_w $unit_l $sink_units $device_opts] \
+    m4 [mos $unit_w $unit_l $bias_units $device_opts] \
     m2 [mos [expr {double($replica_w) / $replica_fingers}] $replica_l $replica_fingers $device_opts]]
 set nmos_nets {
     nd_l  {vss "" ""}       nd_r  {vss "" ""}

@@ -10,13 +10,15 @@ set pair_w         160
 set pair_l         0.45
 set pair_fingers   16
 set rs_w           2
-set rs_l           12.25
+set rs_l           4.86
+set rh_w           10
+set rh_l           1.71
 set rl_w           2
 set rl_l           12.845
 set tail_w         80
 set tail_l         1
 set tail_fingers   8
-set steer_w        35
+set steer_w        50
 set steer_l        1
 set steer_fingers  4
 set diode_w        6
@@ -91,7 +93,9 @@ lappend parts tdummy_r $tail_dummy
 set tail_row [place_row $tail_y $unit_gap $parts]
 
 set diff_y1   [expr {$tail_y + 0.18}]
-set ib3_y1    [expr {$diff_y1 + max($tail_finger, $steer_finger, $diode_finger) + 0.55}]
+# 0.9 um clears the gate strips of M5 and M6 (top + 0.64) where they are
+# the tallest fingers of the row
+set ib3_y1    [expr {$diff_y1 + max($tail_finger, $steer_finger, $diode_finger) + 0.9}]
 set ib3_bus   [list $ib3_y1 [expr {$ib3_y1 + $gate_bus_w}]]
 set vctl_bus  [bus [expr {[lindex $ib3_bus 1] + 0.3}]]
 set tsp_bus   [next_bus $vctl_bus]
@@ -120,16 +124,34 @@ foreach bus [list $vctl_bus $tsp_bus $tsn_bus] {
 # ----------------------------------------------------------------------------
 # Degeneration resistor
 # ----------------------------------------------------------------------------
-# R3 from the tails' sp bus below to the pair's sn bus above, between two
-# dummies.
+# R3 (rppd), R8 (rhigh) and R9 (rppd) in series from the tails' sp bus
+# below to the pair's sn bus above, between two dummies: R3's top joins
+# R8's top on Metal2, R8's bottom joins R9's bottom. The row stands
+# wider than the loads' so that no rhigh and rppd marking layers meet.
 
-set rs_row [place_row [expr {[lindex $tsn_bus 1] + 1.5}] $res_gap [list rdummy_l [rppd $rs_w $rs_l 0] \
-    r3 [rppd $rs_w $rs_l 1] rdummy_r [rppd $rs_w $rs_l 0]]]
+set rs_gap 1.5
+set rs_row [place_row [expr {[lindex $tsn_bus 1] + 1.5}] $rs_gap [list rdummy_l [rppd $rs_w $rs_l 0] \
+    r3 [rppd $rs_w $rs_l 1] r8 [rhigh $rh_w $rh_l 1] r9 [rppd $rs_w $rs_l 1] \
+    rdummy_r [rppd $rs_w $rs_l 0]]]
 set rs_x   [span [dict values $rs_row]]
 set sp_bus [bus [expr {[lindex [dict get $rs_row r3] 3] + 1.35}]]
 set sn_bus [next_bus $sp_bus]
 res_drop [dict get $rs_row r3] -1 $tsp_bus
-res_drop [dict get $rs_row r3] 1 $sn_bus
+res_drop [dict get $rs_row r9] 1 $sn_bus
+
+proc res_mid {bbox} {
+    return [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+}
+lassign [dict get $rs_row r3] - - - r3_top
+lassign [dict get $rs_row r8] - r8_bottom - r8_top
+set ra_y [expr {$r3_top - 0.15}]
+set rb_y [expr {$r8_bottom + 0.15}]
+set r3_x [res_mid [dict get $rs_row r3]]
+set r8_x [res_mid [dict get $rs_row r8]]
+set r9_x [res_mid [dict get $rs_row r9]]
+rect m2 $r3_x [expr {$ra_y - 0.2}] $r8_x [expr {$ra_y + 0.2}]
+vstrip m2 $r8_x 0.4 [expr {$r8_top - 0.35}] [expr {$ra_y + 0.2}]
+rect m2 $r8_x [expr {$rb_y - 0.2}] $r9_x [expr {$rb_y + 0.2}]
 
 # Tail buses up to the pair's source buses on Metal4, clear of R3. Metal2
 # here would meet the tail drains and the pair's source columns.

@@ -10,7 +10,7 @@ import pytest
 
 from hogback import characterise
 from hogback.characterise import (CORNERS, CharacteriseError, corner_frequency, fit_odd,
-                                  noise_extra, parse_figure, read_figures, rppd_ohm, spread,
+                                  noise_extra, parse_figure, read_figures, rhigh_ohm, rppd_ohm, spread,
                                   stage_cubics)
 
 # -----------------------------------------------------------------------------
@@ -95,6 +95,37 @@ def test_rppd_sheet_and_corner():
     assert rppd_ohm(1e-6, 5.34e-6, CORNERS["ss_3v0_85c"]) == \
         pytest.approx(1458.4 * 1.1 * (1 + 170e-6 * 58))
     assert rppd_ohm(1e-6, 5.34e-6, CORNERS["ff_3v6_m40c"]) < 1458.4 * 0.9
+
+
+def test_rhigh_sheet_corner_and_temperature():
+    # 1360 x 1.71 / 10 + 160 / 10 = 248.56 ohm; falls when hot, rises with the sheet
+    assert rhigh_ohm(10e-6, 1.71e-6, CORNERS["tt_3v3_27c"]) == pytest.approx(248.56)
+    hot = 1.25 * (1 - 2300e-6 * 58 + 2.1e-6 * 58 ** 2)
+    assert rhigh_ohm(10e-6, 1.71e-6, CORNERS["ss_3v0_85c"]) == pytest.approx(248.56 * hot)
+    cold = 0.75 * (1 + 2300e-6 * 67 + 2.1e-6 * 67 ** 2)
+    assert rhigh_ohm(10e-6, 1.71e-6, CORNERS["ff_3v6_m40c"]) == pytest.approx(248.56 * cold)
+
+
+def test_bridge_sums_each_sheet(tmp_path, monkeypatch):
+    monkeypatch.setattr(characterise, "NETLIST_DIR", tmp_path)
+    (tmp_path / "hb_stage3.spice").write_text(
+        "**.subckt hb_stage3 sp sn vss\n"
+        "XR3 sp ra vss rppd w=1u l=5.34u m=1 b=0\n"
+        "XR8 ra sn vss rhigh w=10u l=1.71u m=1 b=0\n"
+        "XR5 sp sn vss rsil w=1u l=2u m=1 b=0\n"
+        "XR6 sp sn\n"
+        "**.ends\n.end\n")
+    tt = CORNERS["tt_3v3_27c"]
+    assert characterise.bridge_ohm("hb_stage3", ("XR3", "XR8"), tt) == pytest.approx(1458.4 + 248.56)
+    assert characterise.bridge_ohm("hb_stage3", ("XR8", "XR3"), tt) == pytest.approx(1458.4 + 248.56)
+    with pytest.raises(CharacteriseError, match="not rppd or rhigh"):
+        characterise.bridge_ohm("hb_stage3", ("XR3", "XR5"), tt)
+    with pytest.raises(CharacteriseError, match="garbled"):
+        characterise.bridge_ohm("hb_stage3", ("XR6",), tt)
+    with pytest.raises(CharacteriseError, match="no device XR9"):
+        characterise.bridge_ohm("hb_stage3", ("XR3", "XR9"), tt)
+    with pytest.raises(CharacteriseError, match="no resistor"):
+        characterise.bridge_ohm("hb_stage3", (), tt)
 
 
 def test_noise_extra_floored_at_zero():

@@ -247,6 +247,7 @@ HEADROOM_FIGURES = {
     "pair_v": 0.161, "tail_v": 0.394,
     "cmfb_tail_v": 0.258, "cmfb_pair_v": 1.197, "cmfb_mirror_v": 0.412,
     "switch_overdrive_v": 0.388,
+    "trough_input": -0.0136, "crest_input": 0.0136,
 }
 
 
@@ -339,6 +340,49 @@ def test_headroom_garbled_file_fails(tmp_path):
     result = post("headroom", tmp_path)
     assert result.returncode == 1
     assert "line 3 holds 25 values for 26 names" in result.stderr
+
+
+def write_headroom_sweep(folder, sweep, held, rising=True):
+    """A swept table: every margin is 0.3 + 5 x, so it differs at the crest and trough."""
+    names = ["v-sweep", *HEADROOM]
+    rows = list(zip(sweep, held)) if rising else list(zip(sweep, held))[::-1]
+    lines = [" ".join(names)]
+    for x, v in rows:
+        values = [x, v, 0.4] + [0.3 + 5.0 * x] * (len(names) - 3)
+        lines.append(" ".join(f"{value:.10e}" for value in values))
+    (folder / "headroom.dat").write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_headroom_reads_states_between_rows(tmp_path, rising):
+    # held = 30 x crosses -0.4 and +0.4 at x = -/+0.013333, a third of the way
+    # between rows; the nearest rows would give 0.25 or 0.2 and 0.35 or 0.4
+    sweep = [-0.02, -0.01, 0.0, 0.01, 0.02]
+    write_headroom_sweep(tmp_path, sweep, [30.0 * x for x in sweep], rising)
+    values = figures(post("headroom", tmp_path))
+    assert values["crest_input"] == pytest.approx(0.013333, abs=1e-6)
+    assert values["trough_input"] == pytest.approx(-0.013333, abs=1e-6)
+    # the smaller of the two states is the trough's, 0.3 - 5 x 0.013333
+    assert values["stage3_pair_v"] == pytest.approx(0.23333, abs=1e-4)
+    assert values["switch_overdrive_v"] == pytest.approx(0.23333, abs=1e-4)
+
+
+def test_headroom_load_crossing_twice_fails(tmp_path):
+    sweep = [-0.02, -0.01, 0.0, 0.01, 0.02]
+    write_headroom_sweep(tmp_path, sweep, [-0.6, -0.3, 0.5, 0.3, 0.6])
+    result = post("headroom", tmp_path)
+    assert result.returncode == 1
+    assert "crosses 0.4 V 3 times" in result.stderr
+    assert result.stdout == ""
+
+
+def test_headroom_sweep_short_of_the_crest_fails(tmp_path):
+    sweep = [-0.02, -0.01, 0.0, 0.01]
+    write_headroom_sweep(tmp_path, sweep, [30.0 * x for x in sweep])
+    result = post("headroom", tmp_path)
+    assert result.returncode == 1
+    assert "never at 0.4 V" in result.stderr
+    assert result.stdout == ""
 
 
 def test_headroom_missing_file_fails(tmp_path):

@@ -27,34 +27,34 @@ C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C2 model=cap_cmim w=5.8u l=5.8u m=1 
 C {lab_pin.sym} 1080 -30 0 0 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1080 30 0 0 {name=l8 sig_type=std_logic lab=sense}
 T {bypass, matched to C1} 1140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M1 l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l9 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} -20 220 0 1 {name=l10 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 20 250 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 220 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {diode for ibcm (50 uA)} 60 170 0 0 0.2 0.2 {}
+T {diode for ibcm (50 uA): four 2 um units at L 4 um, so M3 and M4 are exact ratios} 60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 220 0 0 {name=M2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 220 0 1 {name=l14 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 250 0 0 {name=l15 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 380 220 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {replica of an on switch of the quad, gate at vdd, body at vss} 420 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R3 w=1u l=86.785u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R3 w=1u l=76.4u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 190 0 0 {name=l17 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 720 250 0 0 {name=l18 sig_type=std_logic lab=vref}
-T {shift 0.45 V: 0.2 V peak swing plus set overdrive} 780 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M3 l=1u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {shift 0.46 to 0.55 V: 0.2 V peak swing plus set overdrive, 20 kohm} 780 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M3 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 0 {name=l19 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1060 220 0 1 {name=l20 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 1100 250 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 220 0 0 {name=l22 sig_type=std_logic lab=vss}
-T {replica current 20 uA} 1140 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {replica current 25 uA: two units of M1, a ratio flat over temperature} 1140 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M4 l=4u w=4u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l23 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -20 440 0 1 {name=l24 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 20 470 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {bias for the PMOS tail, 25 uA} 60 390 0 0 0.2 0.2 {}
+T {bias for the PMOS tail, 25 uA: two units of M1} 60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 360 440 0 0 {name=M5 l=1u w=32u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 410 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 440 0 1 {name=l28 sig_type=std_logic lab=pb}
@@ -87,13 +87,13 @@ C {lab_pin.sym} 700 660 0 1 {name=l44 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 740 690 0 0 {name=l45 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 740 660 0 0 {name=l46 sig_type=std_logic lab=vdd}
 T {error pair, matched to M7} 780 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 660 0 0 {name=M9 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 660 0 0 {name=M9 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 630 0 0 {name=l47 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1060 660 0 1 {name=l48 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1100 690 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 660 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {mirror diode, same density as the steered tails} 1140 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=M10 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {mirror diode, near the steered tails density, 8u/2u for the loop offset} 1140 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 880 0 0 {name=M10 l=2u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 0 {name=l51 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} -20 880 0 1 {name=l52 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 20 910 0 0 {name=l53 sig_type=std_logic lab=vss}

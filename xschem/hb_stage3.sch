@@ -25,10 +25,20 @@ C {lab_pin.sym} 340 0 0 1 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 380 30 0 0 {name=l7 sig_type=std_logic lab=sn}
 C {lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pair: matched to M1} 420 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R3 w=2u l=12.25u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R3 w=2u l=4.86u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=sp}
-C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=sn}
-T {Rdeg3 1.62 kohm between sources (F3 8.92 from the allocation run), no DC current} 780 -50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=ra}
+T {Rdeg3 1.58 kohm between sources, no DC current: R3, R8, R9 in series} 780 -50 0 0 0.2 0.2 {}
+T {(F3 about 9 from the allocation run); R3 and R9 rppd 0.66 kohm each} 780 -30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 720 440 0 0 {name=R8 w=10u l=1.71u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 720 410 0 0 {name=l35 sig_type=std_logic lab=ra}
+C {lab_pin.sym} 720 470 0 0 {name=l36 sig_type=std_logic lab=rb}
+T {rhigh 0.25 kohm, -2300 ppm/K and +/-25% sheet against rppd's +170 ppm/K and +/-10%:} 780 390 0 0 0.2 0.2 {}
+T {RL3/Rdeg3 rises with temperature against gm3's fall, and falls with sheet against F3's rise} 780 410 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1080 440 0 0 {name=R9 w=2u l=4.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1080 410 0 0 {name=l37 sig_type=std_logic lab=rb}
+C {lab_pin.sym} 1080 470 0 0 {name=l38 sig_type=std_logic lab=sn}
+T {second rppd half of Rdeg3, matched to R3} 1140 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1080 0 0 0 {name=R1 w=2u l=12.845u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1080 -30 0 0 {name=l11 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1080 30 0 0 {name=l12 sig_type=std_logic lab=outp}
@@ -49,13 +59,13 @@ C {lab_pin.sym} 700 220 0 1 {name=l20 sig_type=std_logic lab=ib3}
 C {lab_pin.sym} 740 250 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 740 220 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {fixed tail: matched to M3} 780 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M5 l=1u w=35u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M5 l=1u w=50u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 0 {name=l23 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1060 220 0 1 {name=l24 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 1100 250 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 220 0 0 {name=l26 sig_type=std_logic lab=vss}
-T {steered tail: about 30%, set by the cmfb loop} 1140 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M6 l=1u w=35u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {steered tail: about 30%, set by the cmfb loop, 50 um for a Vdsat near 0.33 V hot} 1140 170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M6 l=1u w=50u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l27 sig_type=std_logic lab=sn}
 C {lab_pin.sym} -20 440 0 1 {name=l28 sig_type=std_logic lab=vctl}
 C {lab_pin.sym} 20 470 0 0 {name=l29 sig_type=std_logic lab=vss}
