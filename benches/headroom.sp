@@ -102,6 +102,21 @@ xcmfb_m8  held_vctl  held_cm_vref  held_cm_s2 vdd sg13_hv_pmos w=40u l=0.5u ng=4
 xcmfb_m9  held_cm_d1 held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u   ng=1 $ hb_cmfb M9
 xcmfb_m10 held_vctl  held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u   ng=1 $ hb_cmfb M10
 
+* ----------------------------------------------------------------------------
+* Gauges of hb_bias's cascoded copies
+* ----------------------------------------------------------------------------
+* M8 and M10 hand ib3 and ibcm to stage 3's and hb_cmfb's diodes, whose Vgs
+* sets how much of vdd is left for the cascode. Each gauge has its body at
+* its source, as in hb_bias, where every cascode has its own well.
+
+ehold_bias_pg2 held_bias_pg2 0 xdut.xbias.pg2 0 1
+ehold_bias_y3  held_bias_y3  0 xdut.xbias.y3  0 1
+ehold_bias_y4  held_bias_y4  0 xdut.xbias.y4  0 1
+ehold_ibcm     held_ibcm     0 xdut.ibcm      0 1
+
+xbias_m8  held_ib3  held_bias_pg2 held_bias_y3 held_bias_y3 sg13_hv_pmos w=8u l=1u ng=1 $ hb_bias M8
+xbias_m10 held_ibcm held_bias_pg2 held_bias_y4 held_bias_y4 sg13_hv_pmos w=8u l=1u ng=1 $ hb_bias M10
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -128,6 +143,7 @@ save v(lp) v(ln)
 + @n.xcmfb_m6.nsg13_hv_pmos[vsat] @n.xcmfb_m11.nsg13_hv_pmos[vsat]
 + @n.xcmfb_m7.nsg13_hv_pmos[vsat] @n.xcmfb_m8.nsg13_hv_pmos[vsat]
 + @n.xcmfb_m9.nsg13_hv_nmos[vsat] @n.xcmfb_m10.nsg13_hv_nmos[vsat]
++ @n.xbias_m8.nsg13_hv_pmos[vsat] @n.xbias_m10.nsg13_hv_pmos[vsat]
 + @n.xload.xq1.nsg13_hv_nmos[vgt] @n.xload.xq2.nsg13_hv_nmos[vgt]
 dc vsp -0.03 0.03 2m
 
@@ -164,6 +180,9 @@ let cmfb_pair_m8    = @n.xcmfb_m8.nsg13_hv_pmos[vsat]
 let cmfb_mirror_m9  = @n.xcmfb_m9.nsg13_hv_nmos[vsat]
 let cmfb_mirror_m10 = @n.xcmfb_m10.nsg13_hv_nmos[vsat]
 
+let bias_copy_m8  = @n.xbias_m8.nsg13_hv_pmos[vsat]
+let bias_copy_m10 = @n.xbias_m10.nsg13_hv_pmos[vsat]
+
 let switch_xq1 = @n.xload.xq1.nsg13_hv_nmos[vgt]
 let switch_xq2 = @n.xload.xq2.nsg13_hv_nmos[vgt]
 
@@ -174,6 +193,7 @@ wrdata headroom.dat held swing
 + stage3_pair_m1 stage3_pair_m2
 + stage3_tail_m3 stage3_tail_m4 stage3_tail_m5 stage3_tail_m6
 + cmfb_tail_m6 cmfb_tail_m11 cmfb_pair_m7 cmfb_pair_m8 cmfb_mirror_m9 cmfb_mirror_m10
++ bias_copy_m8 bias_copy_m10
 + switch_xq1 switch_xq2
 .endc
 

@@ -329,3 +329,63 @@ the same benches, with the offset samples cut short, none of 105 operating
 points fell back (signoff sim, hb_bias extracted). The whole amplifier now
 simulates hb_bias extracted, and make crossed met every row at the ten
 crossed corners with no transient operating point in any log.
+
+16 Stage 3's level held to the wrong invariant
+=============================================
+
+Stage 3's input level was held as a drop from vdd, as the plan first asked,
+and its margin rows judged the nominal point alone. Stage 3's headroom
+window has its bottom edge fixed to vss (the tails' Vgs and Vdsat) and its
+top edge at the output trough, which follows vdd through hb_cmfb's switch
+replica. At the cold corners the top edge lay 0.17 V above the level
+(nominal pair margin 0.173 V at ff_3v6_m40c_wcs), and over 30 mismatch
+samples of seed 7 the pair margin fell to 0.101 V there (sigma 38.5 mV) and
+the tail margin to 0.147 V at ss_3v0_85c_bcs (signoff sim, headroom, every
+drawn cell extracted).
+
+The spread had three parts (30 samples, ff_3v6_m40c_wcs, schematic): the
+output level's sigma of 35.6 mV, of which the reference shift I R3 gave
+26.5 mV and the error amplifier's offset 18.3 mV, and the level drop's
+16 mV. The shift came from a 4u/1u diode and a 1.6u/1u copy. Their unequal
+widths set a ratio of 0.51 at -40 C and 0.43 at 85 C, so the shift fell
+16% from cold to hot and moved the output level the wrong way: down where
+the pair margin was smallest and up where the switch overdrive was
+smallest.
+
+Fix: the diode, the shift's copy and the PMOS tail's bias in hb_cmfb are
+drawn from one 2 um unit at L = 4 um (4, 2 and 2 units), so the ratio is
+0.5 at every temperature. The shift resistor went from 86.785 um to
+76.4 um. The error amplifier's mirror went from 4u/1u to 8u/2u, and stage
+3's steered tails went from 35 um to 50 um wide, which lowers their Vdsat
+from 0.40 V to about 0.33 V at ss_3v0_85c_bcs. Every level is still a drop
+from vdd. Stage 3's margin rows now hold every one of the run's 8 mismatch
+samples at each corner.
+
+17 Stage 3's gain drift with temperature
+=======================================
+
+The nominal gain spanned 22.62 to 24.09 dB over the fifteen corners (make
+crossed, every drawn cell extracted), and 3 of 30 mismatch samples at
+ss_3v0_85c_bcs fell under 22.5 dB. A fit over the fifteen corners
+(schematic, ac at 1 MHz) gave the whole gain +6.7% per volt, -3.9% per
+100 K, +2.4% per resistor corner step and +1.4% per process step. Stage 3
+alone lost 3.1% per 100 K. Its current is nearly fixed by the switch
+replica, so its gm fell 25% from -40 to 85 C with the mobility, and a
+return difference of about 9 passed a ninth of that to the gain. Stages 1
+and 2 hold gm R through the constant-gm core. Their supply dependence
+(+3.7% and +3.4% per volt) comes from the body effect, as their sources
+rise with vdd, and from the output conductance of stage 1's tail.
+
+Fix: stage 3's degeneration is two rppd halves (2u/4.86u) around an rhigh
+resistor (10u/1.71u, about 250 ohm, 16% of R3). rhigh has -2300 ppm/K
+against rppd's +170 ppm/K, so RL3/R3 rises when hot, against the fall of
+gm3. Its +/-25% corner spread against rppd's +/-10% makes RL3/R3 fall at
+high sheet, against the rise of F3 there. R3 carries no DC, so rhigh's
+flicker noise does not appear. The fit now gives +6.4% per volt, -0.3% per
+100 K, +0.9% per resistor step and +1.6% per process step (schematic). The
+nominal gain spans 23.10 to 23.96 dB (schematic). Magic writes an rhigh
+without its nSD layer, so layout/extblock.py adds nSD over every resistor
+drawn by the kit's rhigh generator. The rhigh and rppd parts of R3 stand
+1.5 um apart, because at the loads' 0.6 um their marking layers met and
+the kit's rules read the heads as the wrong resistor.
+

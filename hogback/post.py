@@ -20,7 +20,8 @@ HOLD_TOLERANCE = 1e-3
 STAGES = ("stage1", "stage2", "stage3")
 ROLES = ("pair", "tail")
 CMFB_ROLES = ("tail", "pair", "mirror")
-MARGIN_COLUMN = re.compile(r"(stage\d|cmfb)_(pair|tail|mirror)_\w+")
+BIAS_ROLES = ("copy",)
+MARGIN_COLUMN = re.compile(r"(stage\d|cmfb|bias)_(pair|tail|mirror|copy)_\w+")
 SWITCH_COLUMN = re.compile(r"switch_\w+")
 
 
@@ -83,7 +84,8 @@ def headroom(folder):
     crest = _held_state(path, held, target)
 
     # PMOS columns arrive as Vsd - |Vdsat|, so every margin has the same sign
-    groups = [(stage, role) for stage in STAGES for role in ROLES] + [("cmfb", role) for role in CMFB_ROLES]
+    groups = [(stage, role) for stage in STAGES for role in ROLES] + [("cmfb", role) for role in CMFB_ROLES] \
+        + [("bias", role) for role in BIAS_ROLES]
     margins = {group: [] for group in groups}
     overdrive = []
     for name, values in columns.items():
@@ -109,6 +111,8 @@ def headroom(folder):
         print(f"{role}_v = {min(worst[stage, role] for stage in STAGES):.4f}")
     for role in CMFB_ROLES:
         print(f"cmfb_{role}_v = {worst['cmfb', role]:.4f}")
+    for role in BIAS_ROLES:
+        print(f"bias_{role}_v = {worst['bias', role]:.4f}")
     print(f"switch_overdrive_v = {min(overdrive):.4f}")
     if sweep is not None:
         print(f"trough_input = {_at(sweep, trough):.6f}")

@@ -12,14 +12,14 @@ set bypass_w        5.8
 set bypass_l        5.8
 set unit_w          2
 set unit_l          4
-set ref_units       4
+set ref_units       8
 set replica_w       20
 set replica_l       0.45
 set replica_fingers 2
 set shift_w         1
 set shift_l         76.4
-set sink_units      2
-set bias_units      2
+set sink_units      4
+set bias_units      4
 set diode_w         32
 set diode_l         1
 set diode_fingers   4

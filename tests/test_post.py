@@ -237,6 +237,8 @@ HEADROOM = {
     "cmfb_pair_m8":       (1.197, 1.641),
     "cmfb_mirror_m9":     (0.694, 0.691),
     "cmfb_mirror_m10":    (0.412, 0.705),
+    "bias_copy_m8":       (0.321, 0.322),
+    "bias_copy_m10":      (0.178, 0.177),
     "switch_xq1":         (0.838, 0.388),
     "switch_xq2":         (0.389, 0.837),
 }
@@ -246,6 +248,7 @@ HEADROOM_FIGURES = {
     "stage3_pair_v": 0.233, "stage3_tail_v": 0.605,
     "pair_v": 0.161, "tail_v": 0.394,
     "cmfb_tail_v": 0.258, "cmfb_pair_v": 1.197, "cmfb_mirror_v": 0.412,
+    "bias_copy_v": 0.177,
     "switch_overdrive_v": 0.388,
     "trough_input": -0.0136, "crest_input": 0.0136,
 }
@@ -304,6 +307,17 @@ def test_headroom_cmfb_takes_either_device(tmp_path, role, first, second, smalle
     assert values[f"cmfb_{role}_v"] == pytest.approx(0.31, abs=1e-4)
 
 
+@pytest.mark.parametrize("smaller_first", [False, True])
+def test_headroom_bias_copy_takes_either_device(tmp_path, smaller_first):
+    low, high = (0.15, 0.16), (0.30, 0.31)
+    columns = {"bias_copy_m8": low, "bias_copy_m10": high} if smaller_first else \
+        {"bias_copy_m8": high, "bias_copy_m10": low}
+    write_headroom(tmp_path, changed(**columns))
+    values = figures(post("headroom", tmp_path))
+    assert values["bias_copy_v"] == pytest.approx(0.15, abs=1e-4)
+    assert values["cmfb_mirror_v"] == pytest.approx(0.412, abs=1e-4)
+
+
 @pytest.mark.parametrize("held", [(-0.40004, 0.38), (-0.38, 0.39996), (0.4, 0.4), (-0.4, -0.4)])
 def test_headroom_load_off_target_fails(tmp_path, held):
     write_headroom(tmp_path, changed(held=held))
@@ -318,6 +332,8 @@ def test_headroom_load_off_target_fails(tmp_path, held):
     (changed(cmfb_tail_m6=None, cmfb_tail_m11=None), "no tail device of cmfb"),
     (changed(cmfb_mirror_m9=None, cmfb_mirror_m10=None), "no mirror device of cmfb"),
     (changed(switch_xq1=None, switch_xq2=None), "no switch of the load"),
+    (changed(bias_copy_m8=None, bias_copy_m10=None), "no copy device of bias"),
+    (changed(bias_mirror_m1=(0.5, 0.5)), "unknown column bias_mirror_m1"),
     (changed(swing=None), "no column swing"),
     (changed(stage4_pair_m1=(0.5, 0.5)), "unknown column stage4_pair_m1"),
     (changed(stage2_mirror_m4=(0.5, 0.5)), "unknown column stage2_mirror_m4"),
@@ -339,7 +355,7 @@ def test_headroom_garbled_file_fails(tmp_path):
     path.write_text("\n".join([lines[0], lines[1], lines[2].rsplit(" ", 1)[0]]) + "\n")
     result = post("headroom", tmp_path)
     assert result.returncode == 1
-    assert "line 3 holds 25 values for 26 names" in result.stderr
+    assert "line 3 holds 27 values for 28 names" in result.stderr
 
 
 def write_headroom_sweep(folder, sweep, held, rising=True):

@@ -16,7 +16,11 @@ current generator in hb_bias (pnpMPA diodes, rppd resistors) feeds a bleed in
 stage 2 that cancels the drop of stage 2's loads, so stage 3's input sits a
 bandgap voltage times a ratio of rppd resistors below vdd.
 A common-mode loop with a switch-replica reference steers part of stage 3's
-tail. In test mode a production tester drives the input through an rppd
+tail. Its reference shift is a copy of the 50 uA reference drawn from one
+unit device, so the output level holds its place in stage 3's headroom
+window over temperature. Stage 3's degeneration is two rppd halves around a
+short rhigh resistor, whose opposite temperature coefficient and wider sheet
+spread hold stage 3's gain against the fall of its gm when hot. In test mode a production tester drives the input through an rppd
 attenuator and reads each stage's output at DC on a differential test bus.
 A weak rppd hold keeps stage 1's inputs at vdd/2 while both input switches
 are off, in the break cycle of every change of test setting.
@@ -27,7 +31,9 @@ are off, in the break cycle of every change of test setting.
  tin -> [hb_atten] -> [hb_inswitch]             |             |    | vctl
                  tap0            tap1          tap2          tap3 [hb_cmfb]
                   '---------------+-------------+-------------+--> busp/busn
- iref -> [hb_bias] -> ib1, ib2 (constant-gm core), ib3, ibcm (reference copies), ibf (bandgap)
+ iref -> [hb_bias] -> ib1 -> [hb_stage1], ib2 -> [hb_stage2] (constant-gm core)
+                   -> ib3 -> [hb_stage3], ibcm -> [hb_cmfb] (copies of the reference)
+                   -> ibf (bandgap) -> [hb_stage2]: bleed into R0, sets stage 3's input level
  tclk trst_n tmode tsel[1:0] -> [hb_testctrl] -> 6 x level shifter -> switch enables
  vddd -> [hb_supplyok] -> vddd_ok -> every level shifter; trst_n -> [hb_pulldown]
  ap/an -> [hb_inhold] (about 150 kohm to vdd/2 each)
