@@ -21,7 +21,7 @@ xm4   ib1  ib1  0 0 sg13_hv_nmos w=16u l=2u ng=2
 vin   in   0 {vdd/2}
 xs2   vdd 0 in in s2p s2n ib2 ibf hb_stage2
 xm3   ib3  ib3  0 0 sg13_hv_nmos w=6u l=1u ng=1
-xmcm  ibcm ibcm 0 0 sg13_hv_nmos w=16u l=4u ng=8
+xmcm  ibcm ibcm 0 0 sg13_hv_nmos w=16u l=2u ng=8
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ xload vdd 0 s1p s1n s2p s2n ib2 ibf hb_stage2
 
 * mirror inputs of stage 3 and the common-mode amplifier
 xm3   ib3  ib3  0 0 sg13_hv_nmos w=6u l=1u ng=1
-xmcm  ibcm ibcm 0 0 sg13_hv_nmos w=16u l=4u ng=8
+xmcm  ibcm ibcm 0 0 sg13_hv_nmos w=16u l=2u ng=8
 
 .control
 set num_threads=1

@@ -11,7 +11,7 @@ set sense_l         154.5
 set bypass_w        5.8
 set bypass_l        5.8
 set unit_w          2
-set unit_l          4
+set unit_l          2
 set ref_units       8
 set replica_w       20
 set replica_l       0.45

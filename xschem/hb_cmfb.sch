@@ -27,12 +27,12 @@ C {sg13g2_pr/cap_cmim.sym} 1080 0 0 0 {name=C2 model=cap_cmim w=5.8u l=5.8u m=1 
 C {lab_pin.sym} 1080 -30 0 0 {name=l7 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1080 30 0 0 {name=l8 sig_type=std_logic lab=sense}
 T {bypass, matched to C1} 1140 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M1 l=4u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 220 0 0 {name=M1 l=2u w=16u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l9 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} -20 220 0 1 {name=l10 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 20 250 0 0 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 220 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {diode for ibcm (50 uA): eight 2 um units at L 4 um, M3 and M4 exact ratios, Vgs near 1.2 V for hb_bias} 60 170 0 0 0.2 0.2 {}
+T {diode for ibcm (50 uA): eight 2 um units at L 2 um, M3 and M4 exact ratios, Vgs low for hb_bias M10} 60 170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 220 0 0 {name=M2 l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 190 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 340 220 0 1 {name=l14 sig_type=std_logic lab=vdd}
@@ -43,13 +43,13 @@ C {sg13g2_pr/rppd.sym} 720 220 0 0 {name=R3 w=1u l=76.4u model=rppd body=vss spi
 C {lab_pin.sym} 720 190 0 0 {name=l17 sig_type=std_logic lab=rtop}
 C {lab_pin.sym} 720 250 0 0 {name=l18 sig_type=std_logic lab=vref}
 T {shift 0.46 to 0.55 V: 0.2 V peak swing plus set overdrive, 20 kohm} 780 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M3 l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1080 220 0 0 {name=M3 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 190 0 0 {name=l19 sig_type=std_logic lab=vref}
 C {lab_pin.sym} 1060 220 0 1 {name=l20 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 1100 250 0 0 {name=l21 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1100 220 0 0 {name=l22 sig_type=std_logic lab=vss}
 T {replica current 25 uA: four units of M1, a ratio flat over temperature} 1140 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M4 l=4u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M4 l=2u w=8u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l23 sig_type=std_logic lab=pb}
 C {lab_pin.sym} -20 440 0 1 {name=l24 sig_type=std_logic lab=ibcm}
 C {lab_pin.sym} 20 470 0 0 {name=l25 sig_type=std_logic lab=vss}
