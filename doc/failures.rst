@@ -353,9 +353,13 @@ the pair margin was smallest and up where the switch overdrive was
 smallest.
 
 Fix: the diode, the shift's copy and the PMOS tail's bias in hb_cmfb are
-drawn from one 2 um unit at L = 4 um (4, 2 and 2 units), so the ratio is
-0.5 at every temperature. The shift resistor went from 86.785 um to
-76.4 um. The error amplifier's mirror went from 4u/1u to 8u/2u, and stage
+drawn from one 2 um unit at L = 2 um (8, 4 and 4 units), so the ratio is
+0.5 at every temperature. A first version at L = 4 um raised the diode's
+Vgs to 1.33 V and put hb_bias's cascode M10, which feeds it, in triode at
+ss_3v0_m40c (Vsd - Vdsat -3 mV, schematic); at L = 2 um it keeps 0.26 V
+there and 0.20 V at ss_3v0_85c_bcs, and the headroom bench gained gauges
+and a row on hb_bias's two cascoded copies. The shift resistor went from
+86.785 um to 76.4 um. The error amplifier's mirror went from 4u/1u to 8u/2u, and stage
 3's steered tails went from 35 um to 50 um wide, which lowers their Vdsat
 from 0.40 V to about 0.33 V at ss_3v0_85c_bcs. Every level is still a drop
 from vdd. Stage 3's margin rows now hold every one of the run's 8 mismatch
