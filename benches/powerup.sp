@@ -29,6 +29,10 @@ rtin  tin cm 1k
 cbp   busp 0 100p
 cbn   busn 0 100p
 
+* The transients start from zero with uic, and their first time point needs
+* the plain Newton iteration that the configuration's noopiter skips.
+.option noopiter=0
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4

@@ -21,7 +21,8 @@ whose NMOS side is cascoded, stage 3 and the common-mode amplifier from
 cascoded copies of a 50 uA reference. A bandgap current generator sets the
 level of stage 3's input through a bleed in stage 2 (section 4.1). A
 common-mode loop with a switch-replica reference steers part of stage 3's
-tail. In test mode a tester drives the input through an rppd attenuator and
+tail, and part of stage 3's degeneration is an rhigh resistor that holds
+its gain over temperature (section 4.2). In test mode a tester drives the input through an rppd attenuator and
 reads each stage's output at DC on a differential test bus. The signal path
 and its bias (hb_stage1, hb_stage2, hb_stage3, hb_cmfb and hb_bias) are
 drawn. Every figure of the whole amplifier below is simulated with these
@@ -147,11 +148,14 @@ corners (whole run, the five drawn cells extracted).
 
 The ten crossed corners of section 3 are run by `make crossed`. On commit
 37df8c2 it met every row at each of them with the five drawn cells
-extracted, and no operating point fell back to a transient solution.
-Sections 4.1 and 4.2 give its figures.
+extracted, and no operating point fell back to a transient solution. It
+was not run again after the repair of stage 3's window and gain (sections
+4.1 and 4.2); the fifteen-corner figures there come from the headroom,
+level and ac benches run one corner at a time (signoff sim, every drawn
+cell extracted, commit 6b5392e).
 
-4.1 Stage 3's input level
--------------------------
+4.1 Stage 3's input level and headroom
+--------------------------------------
 
 Stage 3's input sits below vdd by R0's drop and by the drop of stage 2's
 loads. hb_bias makes ibf from a bandgap current generator, a Banba cell of
@@ -159,63 +163,87 @@ two pnpMPA diodes (1:8) and rppd resistors around an OTA, so ibf is about
 1.23 V over an rppd resistance. A small current from the reference into
 one diode node alone starts it. Stage 2 sinks 45 (ibf - 0.4 ib2) from R0,
 which over-cancels the constant-gm ib2 by the drop of its loads, so the
-whole drop follows ibf times a ratio of rppd resistors. The table below
-gives the drop, R0's own drop and the smallest margins of stage 3 at the
-crest and trough of 0.8 V p-p (level and headroom benches, the five drawn
-cells extracted, the locked corners from the whole run and the crossed
-ones from make crossed).
+whole drop follows ibf times a ratio of rppd resistors.
 
-===================  ==========  ==========  ============  ============
-Corner               Whole drop  R0's drop   Stage 3 pair  Stage 3 tail
-===================  ==========  ==========  ============  ============
-tt_3v3_27c           1.337 V     0.906 V     0.280 V       0.558 V
-ss_3v0_m40c          1.310 V     0.960 V     0.207 V       0.259 V
-ss_3v0_85c           1.326 V     0.846 V     0.278 V       0.244 V
-ff_3v6_m40c          1.344 V     0.963 V     0.288 V       0.872 V
-sf_3v6_m40c          1.336 V     0.964 V     0.233 V       0.768 V
-ss_3v0_85c_bcs       1.321 V     0.797 V     0.364 V       0.184 V
-ss_3v6_m40c          1.333 V     0.975 V     0.183 V       0.750 V
-ff_3v6_m40c_wcs      1.344 V     0.996 V     0.173 V       0.902 V
-===================  ==========  ==========  ============  ============
+Stage 3's headroom window has its bottom edge fixed to vss (the Vgs of its
+pair and the Vdsat of its tails) and its top edge at the output trough,
+which follows vdd through hb_cmfb's switch replica. Every level stays a
+drop from vdd, and the window is widened where it is narrow. hb_cmfb's
+shift below the replica is a copy of the reference drawn from one unit
+device (diode eight units, copy four), so it holds its ratio over
+temperature, and its resistor is 20 kohm: the output level stands about
+0.1 V higher at the cold corners than before, where the pair margin was
+smallest. Stage 3's steered tails are 50 um wide, for a Vdsat near 0.33 V
+at ss_3v0_85c_bcs. The table gives the drop, the smallest margins of stage
+3 and stage 2 at the crest and trough of 0.8 V p-p at the load, the switch
+overdrive at the crest and the gain at the fifteen corners.
 
-Over all fifteen corners the whole drop stays within 1.310 to 1.344 V, 2.1%
-under and 0.5% over its typical value, and stage 3 keeps at least 0.173 V
-(pair, ff_3v6_m40c_wcs) and 0.184 V (tail, ss_3v0_85c_bcs), stage 2 at least
-0.208 V (pair, fs_3v0_m40c) and 0.228 V (tail, ss_3v0_85c_bcs). R0's drop
-moves from 12% under to 10% over its typical value, by design, because it
-offsets the RL2 drop.
+===================  ======  ============  ============  ============  ============  =========  ========
+Corner               Drop    Stage 3 pair  Stage 3 tail  Stage 2 pair  Stage 2 tail  Switch     Gain
+===================  ======  ============  ============  ============  ============  =========  ========
+tt_3v3_27c           1.337   0.289         0.561         0.373         0.820         0.385      23.60 dB
+ss_3v0_m40c          1.310   0.267         0.289         0.265         0.760         0.388      23.33 dB
+ss_3v0_85c           1.326   0.258         0.245         0.440         0.393         0.382      23.29 dB
+ff_3v6_m40c          1.344   0.354         0.902         0.299         1.258         0.346      23.85 dB
+sf_3v6_m40c          1.336   0.298         0.799         0.356         1.219         0.393      23.61 dB
+ss_3v0_m40c_bcs      1.311   0.362         0.266         0.346         0.629         0.287      23.25 dB
+ss_3v6_m40c          1.333   0.252         0.768         0.349         1.247         0.439      23.55 dB
+ss_3v0_85c_bcs       1.321   0.348         0.233         0.545         0.228         0.281      23.06 dB
+ff_3v0_85c           1.336   0.322         0.360         0.414         0.370         0.330      23.41 dB
+ff_3v0_85c_wcs       1.338   0.222         0.365         0.316         0.527         0.440      23.64 dB
+ff_3v6_m40c_wcs      1.344   0.248         0.906         0.219         1.384         0.459      23.92 dB
+fs_3v0_m40c          1.319   0.308         0.384         0.208         0.800         0.355      23.51 dB
+sf_3v0_85c           1.328   0.273         0.264         0.458         0.350         0.371      23.28 dB
+tt_3v3_27c_wcs       1.337   0.238         0.563         0.332         0.886         0.441      23.68 dB
+tt_3v3_27c_bcs       1.337   0.340         0.557         0.423         0.741         0.330      23.53 dB
+===================  ======  ============  ============  ============  ============  =========  ========
 
-Over 30 mismatch samples of seed 7 (signoff sim, headroom, every drawn
-cell extracted) the 0.15 V aim is not held. Stage 3's pair margin falls to
-0.101 V at ff_3v6_m40c_wcs (sigma 38.5 mV) and 0.142 V at ss_3v0_m40c
-(sigma 34.9 mV), and its tail margin to 0.147 V at ss_3v0_85c_bcs (sigma
-16.3 mV). Stage 2 keeps at least 0.168 V (pair, ff_3v6_m40c_wcs) and
-0.200 V (tail, ss_3v0_85c_bcs) over the same samples. The generator's loop
-keeps 69.1 to 76.7 degrees of phase margin (bgloop bench, whole run).
+Drops, margins and overdrives are in volts. Over the fifteen corners the
+drop stays within 1.310 to 1.344 V, 2.1% under and 0.5% over its typical
+value; stage 3 keeps at least 0.222 V (pair, ff_3v0_85c_wcs) and 0.233 V
+(tail, ss_3v0_85c_bcs), stage 2 at least 0.208 V (pair, fs_3v0_m40c) and
+0.228 V (tail, ss_3v0_85c_bcs), and the switch overdrive is at least
+0.281 V (ss_3v0_85c_bcs). hb_bias's cascodes M8 and M10, which feed the
+diodes of stage 3 and hb_cmfb, keep at least 0.203 V (ss_3v0_85c).
+
+Over 30 mismatch samples of seed 11, a seed that no row uses (signoff sim,
+headroom, every drawn cell extracted), stage 3's pair margin is at least
+0.191 V at ff_3v6_m40c_wcs (sigma 25.1 mV), 0.218 V at ss_3v0_m40c (sigma
+22.4 mV) and 0.313 V at ss_3v0_85c_bcs, and its tail margin at least
+0.868, 0.254 and 0.198 V there (sigma 18.6, 17.0 and 13.5 mV). Stage 2
+keeps at least 0.159 V (pair, ff_3v6_m40c_wcs) and 0.202 V (tail,
+ss_3v0_85c_bcs), the switch overdrive at least 0.266 V and hb_bias's
+cascodes at least 0.189 V (ss_3v0_85c_bcs). Before the repair the same
+kind of run (seed 7) gave a pair margin of 0.101 V at ff_3v6_m40c_wcs
+(sigma 38.5 mV). The generator's loop keeps 69.1 to 76.7 degrees of phase
+margin (bgloop bench, whole run of commit 2b65690).
+
+The bandwidth is smallest at ss_3v0_85c, 48.1 MHz (ac, cells extracted).
+Capacitance added on each of outp and outn lowers it by about 19 MHz per
+pF (47.1 MHz with 50 fF, 46.2 MHz with 100 fF, 45.3 MHz with 150 fF), so
+about 165 fF a side, the macro's own output wiring and taps included,
+takes the worst corner to the drawn macro's 45 MHz floor (signoff sim, ac
+with capacitors on outp and outn, ss_3v0_85c, every drawn cell extracted).
 
 4.2 Gain over the crossed corners
 ---------------------------------
 
-At the five locked corners the gain is held by the constant-gm bias of
-stages 1 and 2 and the degeneration of stage 3. Over the fifteen corners it
-spans 22.62 dB (ss_3v0_85c_bcs) to 24.09 dB (ff_3v6_m40c_wcs) at the
-nominal point (make crossed, every drawn cell extracted), so the aim of 23.0
-to 24.0 dB over the fifteen nominal corners is not reached. Over 30
-mismatch samples of seed 7 (signoff sim, ac) the gain lies within 22.34 to
-22.80 dB at ss_3v0_85c_bcs (sigma 0.103 dB), with three samples under the
-specification's 22.5 dB, and within 23.68 to 24.28 dB at ff_3v6_m40c_wcs
-(sigma 0.142 dB). The same seed with hb_bias from its schematic gave 22.49
-to 22.72 dB at ss_3v0_85c_bcs (sigma 0.066 dB). Extracted, hb_bias draws
-its mismatch finger by finger and shifts the draws of every other cell, and
-which of the two raised the sigma has not been isolated.
+Over the fifteen corners the nominal gain spans 23.06 dB (ss_3v0_85c_bcs)
+to 23.92 dB (ff_3v6_m40c_wcs), inside the aim of 23.0 to 24.0 dB (table of
+section 4.1). Over 30 mismatch samples of seed 11 (signoff sim, ac, every
+drawn cell extracted) it lies within 22.92 to 23.13 dB at ss_3v0_85c_bcs
+(sigma 0.056 dB) and within 23.72 to 24.04 dB at ff_3v6_m40c_wcs (sigma
+0.092 dB), inside the aim of 22.7 to 24.3 dB.
 
-The three stages move together. From low- to high-resistance passives each
-stage's gain rises by 1.3 to 2.0%, and from 3.0 V to 3.6 V stages 1 and 2
-each rise by 1.6%. Stage 3 loses 4% from -40 C to 85 C, because its current
-is set by the output level over RL3 and its degeneration passes 1/F3 (about
-11%) of its gm spread to the gain (signoff sim, per-stage gains from one
-ac point at 1 MHz, fifteen corners, schematic). Two attempts were made and
-are recorded here.
+A fit of each stage's gain over the fifteen corners (signoff sim, one ac
+point at 1 MHz, schematic) gave, before the repair, +6.7% per volt of
+supply, -3.9% per 100 K, +2.4% per step of resistor corner and +1.4% per
+step of process for the whole gain. Stage 3 alone lost 3.1% per 100 K: its
+current is nearly fixed by the switch replica, so its gm fell 25% from -40
+to 85 C with the mobility, and its return difference of about 9 passed a
+ninth of that. Stages 1 and 2 rise 3.7% and 3.4% per volt, by the body
+effect as their sources rise with vdd and by the output conductance of
+stage 1's tail. Three attempts were made.
 
 1. PMOS cascodes on the core's ib1 and ib2 outputs, which hold those
    copies at the Vsd of the core's diode, against the supply dependence of
@@ -231,11 +259,21 @@ are recorded here.
    the correlated dependence on temperature and sheet above, which the
    program's per-stage sensitivity 1/F (Feedback Linearization of RF Power
    Amplifiers, section 2.2) does not hold.
+3. Stage 3's degeneration as two rppd halves (2u/4.86u) around an rhigh
+   resistor (10u/1.71u, about 250 ohm of 1.58 kohm). rhigh's -2300 ppm/K
+   against rppd's +170 ppm/K lets RL3/R3 rise when hot, against gm3, and
+   its +/-25% corner spread against +/-10% lets RL3/R3 fall at high sheet,
+   against F3. R3 carries no DC, so rhigh's flicker noise does not
+   appear. The fit now gives +6.4% per volt, -0.3% per 100 K, +0.9% per
+   resistor step and +1.6% per process step (schematic), and the figures
+   above. This attempt is built.
 
-Holding 23.5 +/- 0.5 dB would need stage 3's current to be independent of
-temperature while the switch replica sets its output level, or a larger
-return difference in stage 3 with more current, which the present noise and
-supply budgets do not leave.
+The kit's corners move the rhigh and rppd sheets together; its statistical
+library varies them apart. A full corner-to-corner swing of rhigh against
+rppd moves the gain by about 0.5 dB: 22.58 dB with rhigh at 1700 ohm/sq and
+rppd at its bcs sheet at ss_3v0_85c_bcs, 24.49 dB with rhigh at 1020
+ohm/sq and rppd at wcs at ff_3v6_m40c_wcs (signoff sim, ac, extracted). No
+row holds that case.
 
 5 Behavioural model
 ===================

@@ -403,7 +403,11 @@ The drawn signal path was read as built and its headroom and gain benches
 were run over 30 mismatch samples at the narrowest crossed corners. One
 reviewer then broke the first repair of stage 3's level in three places
 (R1 to R3 of that review, named S1 to S3 here to keep them apart from the
-first table). Only L4 is closed so far.
+first table). Every finding below is closed but L5, which waits for the
+macro's assembly. The repair is described in the design failures record,
+sections 16 and 17; a second reviewer's findings on it are in section 7.
+The 30-sample runs below use seed 11, which no row uses (signoff sim,
+every drawn cell extracted, commit 6b5392e).
 
 .. list-table::
    :header-rows: 1
@@ -420,28 +424,38 @@ first table). Only L4 is closed so far.
        of mV and the pair margin reaches 0.109 V over mismatch at
        ff_3v6_m40c_wcs.
      - high
-     - Open.
-     - Stage 3's margin rows over mismatch, a 30-sample run at the
-       narrowest corners. With hb_bias extracted, 30 samples of seed 7 give
-       a lowest pair margin of 0.101 V at ff_3v6_m40c_wcs and a lowest tail
-       margin of 0.147 V at ss_3v0_85c_bcs (signoff sim, headroom). Not yet
-       run on a repair.
+     - Every level stays a drop from vdd, and stage 3's window is widened
+       where it is narrow: hb_cmfb's shift is a ratio of one unit device,
+       flat over temperature, with a shorter shift resistor, which raises
+       the output level by about 0.1 V at the cold corners; stage 3's
+       steered tails are 50 um wide.
+     - stage3_pair_margin and stage3_tail_margin over the run's 8 samples a
+       corner (whole run). Ran: over 30 samples of seed 11 the pair margin
+       is at least 0.191 V (ff_3v6_m40c_wcs), 0.218 V (ss_3v0_m40c) and
+       0.313 V (ss_3v0_85c_bcs), the tail margin at least 0.868, 0.254 and
+       0.198 V. Closed.
    * - L2
      - Stage 3's gain follows a Vgs over RL3 and falls with temperature,
        so 2 of 30 samples at ss_3v0_85c_bcs fall under 22.5 dB.
      - high
-     - Open. The pending row gain_crossed carries the nominal spread and
-       the samples.
-     - The gain over 30 samples at the two worst crossings. With hb_bias
-       extracted, 3 of 30 samples of seed 7 fall under 22.5 dB at
-       ss_3v0_85c_bcs (lowest 22.34 dB, signoff sim, ac). Not yet run on a
-       repair.
+     - Stage 3's degeneration takes about 16% of its resistance in rhigh,
+       whose temperature and sheet coefficients oppose the drift of gm3
+       and F3 (design failures record, section 17).
+     - The gain over 30 samples at the two worst crossings. Ran: 22.92 to
+       23.13 dB at ss_3v0_85c_bcs, 23.72 to 24.04 dB at ff_3v6_m40c_wcs
+       (signoff sim, ac); the fifteen nominal corners span 23.06 to
+       23.92 dB. Closed; see T1 in section 7.
    * - L3
      - The pair margin's sigma over mismatch is about twice the level
        drop's.
      - medium
-     - Open.
-     - The review record of the level scheme.
+     - Its parts were measured (30 samples, ff_3v6_m40c_wcs, schematic):
+       the output level's sigma was 35.6 mV, of which the shift 26.5 mV
+       and the error amplifier's offset 18.3 mV, and the level drop's
+       16 mV. After the repair the output level's sigma is 19.8 mV (shift
+       17.5 mV, offset 7.3 mV).
+     - Ran: the pair margin's sigma is 25.1 mV at ff_3v6_m40c_wcs (30
+       samples of seed 11, extracted; 38.5 mV before). Closed.
    * - L4
      - With hb_bias extracted, ngspice fell back to a transient operating
        point in some runs.
@@ -452,29 +466,106 @@ first table). Only L4 is closed so far.
        (2.5 uA), and the core no longer has an off state under the shunt
        that gmin stepping applies (design failures record, section 15).
      - The whole signoff run with hb_bias extracted, make crossed, and no
-       log with a transient operating point.
+       log with a transient operating point. Closed.
    * - L5
      - The macro's 45 MHz bandwidth floor has about 3 MHz left for the
        output wiring.
      - low
-     - Open, with the macro's assembly.
-     - The macro's bandwidth row.
+     - The datasheet states the budget: about 165 fF more on each of outp
+       and outn takes the worst corner (ss_3v0_85c, 48.1 MHz) to 45 MHz.
+     - The macro's bandwidth row, with the macro's assembly. Open.
    * - S1
      - A constant-gm current in stage 3 spreads 1.5 to 2.7 times over the
        corners against a window of about 0.1 V between the switch overdrive
        and stage 3's trough.
      - high
      - Stage 3's current stays on the switch replica.
-     - switch_overdrive and stage 3's margin rows.
+     - switch_overdrive and stage 3's margin rows. Ran: switch overdrive
+       at least 0.281 V over the fifteen corners (ss_3v0_85c_bcs) and
+       0.266 V over its 30 samples. Closed.
    * - S2
      - A stage 3 level that moves with half of vdd puts stage 2 in triode at
        the 3.6 V corners unless stage 1's level moves with it.
      - high
-     - Open, with the level repair.
-     - stage2_pair_margin and stage2_tail_margin at fifteen corners.
+     - The level stays a drop from vdd, so stage 2 is unchanged.
+     - stage2_pair_margin and stage2_tail_margin. Ran: at least 0.208 V
+       (pair, fs_3v0_m40c) and 0.228 V (tail, ss_3v0_85c_bcs) over the
+       fifteen corners, and at least 0.159 V over 30 samples at
+       ff_3v6_m40c_wcs. Closed.
    * - S3
      - A constant-gm current in stage 3 falls to 0.64 to 0.80 of nominal at
        -40 C and worsens IM3 by 4 to 8 dB.
      - medium
      - As S1.
-     - The im3 row at the cold corners.
+     - The im3 row at the cold corners (whole run). Closed.
+
+7 Review of the widened window
+==============================
+
+One reviewer read only the specification and the revised plan for stage
+3's bias and gain (the repair of section 6, before it was drawn), and tried
+to break it by hand at the narrowest corners, over mismatch, at power-up
+and against stage 2, with about 15 s of single-device simulation. Its
+findings R4 to R9 are named T1 to T6 here. It found the start-up, rhigh's
+mismatch and noise, stage 2's swing, the switch overdrive and the
+remaining spread of the shift sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by, and status
+   * - T1
+     - The kit's corners move rhigh and rppd together, but its statistical
+       library varies them apart (8.33% and 3.3% sigma), and with 16% of
+       R3 in rhigh the gain follows rhigh's sheet alone.
+     - medium
+     - None: the resistor corners of the sign-off move both sheets
+       together. The risk is stated in the datasheet.
+     - Ran (signoff sim, ac, extracted): rhigh at 1700 ohm/sq with rppd at
+       its bcs sheet at ss_3v0_85c_bcs gives 22.58 dB, rhigh at 1020 ohm/sq
+       with rppd at wcs at ff_3v6_m40c_wcs gives 24.49 dB, each a full
+       corner-to-corner swing of rhigh against rppd. Accepted, not held by
+       a row.
+   * - T2
+     - If stage 3's tail margin were read at the quiescent point, the
+       source swing of about 0.09 V at the trough would take it under
+       0.15 V.
+     - high if so
+     - None needed: the headroom bench holds the load at the crest and
+       the trough, so every margin includes the source swing.
+     - stage3_tail_margin (whole run). Closed.
+   * - T3
+     - The shift mirror's unit at L = 4 um raises its diode's Vgs to
+       1.33 V and leaves hb_bias's cascode M10, which feeds it, without
+       headroom.
+     - medium
+     - The unit is at L = 2 um with eight units in the diode (Vgs 1.15 V
+       at ss_3v0_m40c); gauges of hb_bias's cascodes M8 and M10 and the
+       row bias_copy_margin (at least 0.1 V) were added.
+     - bias_copy_margin (whole run). Ran: at least 0.203 V over the
+       fifteen corners and 0.189 V over 30 samples at ss_3v0_85c_bcs (at
+       L = 4 um the schematic gave -3 mV at ss_3v0_m40c). Closed.
+   * - T4
+     - The steered current, and so the loop's gm, peaks at ss_3v6_m40c_bcs,
+       which is not among the fifteen corners.
+     - low
+     - None needed.
+     - Ran once (signoff sim, cmloop, extracted): 61.8 degrees at
+       ss_3v6_m40c_bcs. Not held by a row.
+   * - T5
+     - The plan quoted R3 as 1.62 kohm; its geometry gives 1.58 kohm.
+     - low
+     - The schematic's note says 1.58 kohm; the gain was centred with it.
+     - The gain rows. Closed.
+   * - T6
+     - With less of R3 in rppd when hot, F3 falls at ss_3v0_85c_bcs and
+       IM3 may lose about 0.5 dB there.
+     - low
+     - None needed.
+     - Ran once (signoff sim, im3, extracted): -58.3 dBc at
+       ss_3v0_85c_bcs. The im3 row holds the five locked corners. Closed.

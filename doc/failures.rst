@@ -331,7 +331,7 @@ simulates hb_bias extracted, and make crossed met every row at the ten
 crossed corners with no transient operating point in any log.
 
 16 Stage 3's level held to the wrong invariant
-=============================================
+==============================================
 
 Stage 3's input level was held as a drop from vdd, as the plan first asked,
 and its margin rows judged the nominal point alone. Stage 3's headroom
@@ -366,7 +366,7 @@ from vdd. Stage 3's margin rows now hold every one of the run's 8 mismatch
 samples at each corner.
 
 17 Stage 3's gain drift with temperature
-=======================================
+========================================
 
 The nominal gain spanned 22.62 to 24.09 dB over the fifteen corners (make
 crossed, every drawn cell extracted), and 3 of 30 mismatch samples at

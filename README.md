@@ -125,9 +125,10 @@ The signal path and its bias are drawn in Magic, each cell by its own
 script in layout/ with the kit's device generators, on the procedures of
 layout/draw.tcl. The device sizes are the variables at the top of each
 script and must be kept equal to the schematic. Each cell has a substrate
-ring to vss and every port labelled on metal. Magic writes rppd without
-EXTBlock (111/0), which the kit's decks need to see a resistor, so
-layout/extblock.py adds it to the GDS. A PNG of each cell is in doc/.
+ring to vss and every port labelled on metal. Magic writes rppd and rhigh
+without EXTBlock (111/0), which the kit's decks need to see a resistor, and
+rhigh without the nSD (7/0) that tells it from rppd, so layout/extblock.py
+adds both to the GDS. A PNG of each cell is in doc/.
 
 The matching of each cell is given below.
 
@@ -135,8 +136,8 @@ The matching of each cell is given below.
 |---|---|
 | hb_stage1 | pair in two rows of two-finger units, the second row reversed, dummy units at the row ends; loads and degeneration split into half-width strips A B B A between dummies; M4 between the two halves of M3 |
 | hb_stage2 | as hb_stage1; M6 between two halves of the 45-finger bleed M7, with M5 beside M4 in the tail row |
-| hb_stage3 | pair as hb_stage1, with its units 1 um apart to cut the coupling of facing drains; tails in one row M3 M4 M5 M6 M4 M3, M7, then mirrored, so every tail has its centroid at the middle; loads A B B A between dummies |
-| hb_cmfb | sense resistors four strips in series each, A B B A A B B A between dummies; bypass capacitors side by side; error pair, NMOS mirror and tails in halves A B B A |
+| hb_stage3 | pair as hb_stage1, with its units 1 um apart to cut the coupling of facing drains; tails in one row M3 M4 M5 M6 M4 M3, M7, then mirrored, so every tail has its centroid at the middle; loads A B B A between dummies; degeneration R3 (rppd), R8 (rhigh), R9 (rppd) in series between dummies, 1.5 um apart |
+| hb_cmfb | sense resistors four strips in series each, A B B A A B B A between dummies; bypass capacitors side by side; error pair, NMOS mirror and tails in halves A B B A; reference diode M1, shift copy M3 and tail bias M4 of one 2 um unit at one L (8, 4 and 4 units) |
 | hb_bias | core M11 and M12 as 40 two-finger units, B B A B B eight times between dummies; reference and its copies in one row with dummies, cascodes in the same order, each in its own well; R2 and R3 six strips each, interleaved; pnpMPA diodes in a 3 x 3 array with Q1 in the middle; OTA pair and mirror A B B A |
 
 Each cell is signed off by its own configuration, signoff/CELL.toml of
