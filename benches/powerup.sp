@@ -35,7 +35,10 @@ cbn   busn 0 100p
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* trtol 3 (ngspice's default is 7) holds the time step tighter to the
+* truncation error: with the default, the vdd-first run at ss_3v0_m40c
+* stopped on a step of 2.5e-20 s at 15.46 us, as vddd rises through 0.5 V.
+option method=gear reltol=1e-4 trtol=3
 tran 5n 30u 0 20n uic
 let vcm = (v(outp) + v(outn)) / 2
 let vod = v(lp) - v(ln)

@@ -393,3 +393,24 @@ drawn by the kit's rhigh generator. The rhigh and rppd parts of R3 stand
 1.5 um apart, because at the loads' 0.6 um their marking layers met and
 the kit's rules read the heads as the wrong resistor.
 
+
+18 Power-up transient stopped on its time step
+==============================================
+
+After the repair of sections 16 and 17, the powerup bench's vdd-first
+transient at ss_3v0_m40c stopped at 15.46 us, as vddd rose through 0.5 V,
+on a time step of 2.5e-20 s at stage 2's output (clean-clone .ci/run of
+commit dd0212b). The same deck ran to its end with a largest step of 10 ns
+in place of 20 ns, or with ngspice's truncation tolerance trtol at 3 in
+place of its default 7, and did not with more Newton iterations a time
+point (itl4 50 or 100) or with the trapezoidal method. Fix: the bench sets
+trtol=3, which holds the step tighter to the truncation error. Both supply
+orders then settled at the five locked corners and at ss_3v0_85c_bcs,
+ff_3v0_85c_wcs, fs_3v0_m40c and ss_3v6_m40c (signoff sim, powerup, every
+drawn cell extracted).
+
+The same clean-clone run showed that the configuration's noopiter, which
+sends every operating point straight to gmin stepping, also skipped the
+plain Newton iteration that the powerup bench's uic transients need at
+their first time point; there every run stopped at once. The powerup deck
+sets noopiter=0 for itself.
