@@ -100,39 +100,43 @@ tt_3v3_27c_bcs   tt       bcs       3.3 V  1.2 V   27 C    typical devices, low-
 ============================
 
 The table below gives the rows of the specification from the whole run
-(SIGNOFF PASS, every row met, in the `.ci/run` of commit 2b65690). The
+(SIGNOFF PASS, every row met, in the `.ci/run` of commit 66b83ec). The
 mismatch rows draw 8 fixed seeds a corner, and the offset 30. The IM3 rows
 hold 0.8 V p-p of composite differential output, 0.4 V p-p a tone.
 
 ======================================  ===================  ==================  ====================  ==================
 Parameter                               Limit                Typical             Worst                 Corner
 ======================================  ===================  ==================  ====================  ==================
-Gain, source to load, 1 MHz             22.5 to 24.5 dB      23.42 dB            23.05 to 23.70 dB     ss_3v0_85c, ff
-Gain over mismatch, 40 samples          22.5 to 24.5 dB      sigma 0.065 dB      22.95 to 23.78 dB     ss_3v0_85c, ff
--3 dB bandwidth                         at least 30 MHz      54.2 MHz            48.0 MHz              ss_3v0_85c
-Input noise density, 1 MHz              at most 8 nV/rtHz    3.98 nV/rtHz        4.68 nV/rtHz          ss_3v0_85c
-IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -54.0 dBc           -51.4 dBc             ss_3v0_m40c
-Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      23.32 dB            22.96 to 23.59 dB     ss_3v0_85c, ff
-Common-mode loop phase margin           at least 55 deg      71.5 deg            66.0 deg              ff_3v6_m40c
-Supply current, reference excluded      at most 5 mA         4.47 mA             (typical only)
-Power-up settling, both orders          at most 10 us        0.10 us             0.99 us               ss_3v0_m40c
-Test-mode gain error                    at most 0.3 dB       0.010 dB            0.016 dB              ss_3v0_m40c
-Offset sigma (stretch)                  at most 1.5 mV       0.85 mV             (typical only)
+Gain, source to load, 1 MHz             22.5 to 24.5 dB      23.60 dB            23.29 to 23.85 dB     ss_3v0_85c, ff
+Gain over mismatch, 40 samples          22.5 to 24.5 dB      sigma 0.079 dB      23.16 to 23.95 dB     ss_3v0_85c, ff
+-3 dB bandwidth                         at least 30 MHz      54.1 MHz            48.1 MHz              ss_3v0_85c
+Input noise density, 1 MHz              at most 8 nV/rtHz    3.96 nV/rtHz        4.66 nV/rtHz          ss_3v0_85c
+IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -54.3 dBc           -51.5 dBc             ss_3v0_m40c
+Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      23.50 dB            23.20 to 23.74 dB     ss_3v0_85c, ff
+Common-mode loop phase margin           at least 55 deg      68.1 deg            63.9 deg              ff_3v6_m40c
+Supply current, reference excluded      at most 5 mA         4.46 mA             (typical only)
+Power-up settling, both orders          at most 10 us        0.10 us             0.11 us               ss_3v0_85c
+Test-mode gain error                    at most 0.3 dB       0.010 dB            0.015 dB              ss_3v0_m40c
+Offset sigma (stretch)                  at most 1.5 mV       0.99 mV             (typical only)
 ======================================  ===================  ==================  ====================  ==================
 
 The design margins below are the project's own rows, from the headroom,
-level, bgloop and powerup benches of the same run (DC input holding the load
-at +/-0.4 V for the margins).
+level, bgloop and powerup benches of the same run (the load held at the
+crest and trough of +/-0.4 V for the margins; stage 3's margins over the
+8 mismatch samples of each corner as well as the nominal point).
 
 ======================================  ===================  ==================  ====================  ==================
 Parameter                               Limit                Typical             Worst                 Corner
 ======================================  ===================  ==================  ====================  ==================
-Pair Vds - Vdsat, any stage             at least 0.1 V       0.280 V             0.207 V (stage 3)     ss_3v0_m40c
+Pair Vds - Vdsat, any stage             at least 0.1 V       0.289 V             0.258 V (stage 3)     ss_3v0_85c
 Tail Vds - Vdsat, any stage             at least 0.1 V       0.414 V             0.229 V (stage 1)     ss_3v0_85c
-Load switch overdrive at the crest      at least 0.15 V      0.392 V             0.354 V               ss_3v0_85c
+Stage 3 pair, over mismatch             at least 0.15 V      sigma 22.4 mV       0.219 V               ss_3v0_m40c
+Stage 3 tails, over mismatch            at least 0.15 V      sigma 13.4 mV       0.235 V               ss_3v0_85c
+hb_bias cascodes M8 and M10             at least 0.1 V       0.595 V             0.203 V               ss_3v0_85c
+Load switch overdrive at the crest      at least 0.15 V      0.385 V             0.346 V               ff_3v6_m40c
 Level drop, vdd to stage 3's input      1.204 to 1.471 V     1.337 V             1.310 to 1.344 V      ss_3v0_m40c, ff
 Bandgap loop phase margin               at least 60 deg      73.2 deg            69.1 deg              ff_3v6_m40c
-Power-up output, offset cancelled       at most 1 dB         0.024 dB            0.033 dB              ss_3v0_m40c
+Power-up output, offset cancelled       at most 1 dB         0.024 dB            0.032 dB              ss_3v0_m40c
 ======================================  ===================  ==================  ====================  ==================
 
 Figures 1 and 2 show the gain, phase and input noise density at the five
@@ -216,7 +220,7 @@ ss_3v0_85c_bcs), the switch overdrive at least 0.266 V and hb_bias's
 cascodes at least 0.189 V (ss_3v0_85c_bcs). Before the repair the same
 kind of run (seed 7) gave a pair margin of 0.101 V at ff_3v6_m40c_wcs
 (sigma 38.5 mV). The generator's loop keeps 69.1 to 76.7 degrees of phase
-margin (bgloop bench, whole run of commit 2b65690).
+margin (bgloop bench, whole run of commit 66b83ec).
 
 The bandwidth is smallest at ss_3v0_85c, 48.1 MHz (ac, cells extracted).
 Capacitance added on each of outp and outn lowers it by about 19 MHz per
@@ -288,11 +292,11 @@ the whole run. The noise error is the model against the whole amplifier's
 =============  =========  ======================  ==================  ================  =========================  ===================  ===================
 Corner         Gain (dB)  Noise, 1 MHz (nV/rtHz)  Transistors, 1 MHz  Noise error (dB)  Noise 0.1-20 MHz (uV rms)  IM3 0.8 V p-p (dBc)  SFDR 0.2 V p-p (dB)
 =============  =========  ======================  ==================  ================  =========================  ===================  ===================
-tt_3v3_27c     23.42      3.98                    3.98                0.009             17.8                       -54.9                76.7
-ss_3v0_m40c    23.50      3.75                    3.75                0.005             16.8                       -53.1                74.9
-ss_3v0_85c     23.05      4.67                    4.68                0.012             20.9                       -57.2                79.0
-ff_3v6_m40c    23.70      3.29                    3.29                0.006             14.7                       -53.6                75.3
-sf_3v6_m40c    23.63      3.54                    3.54                0.005             15.8                       -53.5                75.2
+tt_3v3_27c     23.60      3.96                    3.96                0.009             17.7                       -55.2                76.9
+ss_3v0_m40c    23.32      3.76                    3.76                0.006             16.8                       -52.4                74.2
+ss_3v0_85c     23.29      4.65                    4.66                0.011             20.8                       -57.3                79.1
+ff_3v6_m40c    23.85      3.26                    3.27                0.007             14.6                       -53.9                75.6
+sf_3v6_m40c    23.61      3.53                    3.53                0.006             15.8                       -53.4                75.1
 =============  =========  ======================  ==================  ================  =========================  ===================  ===================
 
 The model's noise is built from each stage's simulated output noise, so the
@@ -303,8 +307,8 @@ pole, so it counts the flicker of 1 MHz over the whole band. Integrated from
 0.1 to 20 MHz it reads 0.86 to 1.08 dB above a transistor .noise integration
 (17.9 against 16.1 uV rms at tt_3v3_27c, model bench against the noise
 bench, schematic). The model keeps only the cubic term of
-each stage, so its IM3 at 0.8 V p-p is optimistic by 0.8 to 1.7 dB against
-the transistors. Figure 3 shows the
+each stage, so its IM3 at 0.8 V p-p is optimistic by 0.6 to 1.3 dB against
+the transistors (whole run). Figure 3 shows the
 model's IM3 against output level with the transistor figures at 0.8 V p-p.
 
 .. figure:: im3.png
@@ -334,7 +338,7 @@ The tester reads the differential bus at tin = vdd/2 - 0.25 V and
 vdd/2 + 0.25 V for each tap. Differences cancel every offset, each stage gain
 is the ratio of successive tap differences, and the overall gain is tap3
 over tap0. In the whole run this gain differs from the normal-mode gain by
-at most 0.016 dB. Bursts of tclk at 10 MHz were used, and the bus was read
+at most 0.015 dB. Bursts of tclk at 10 MHz were used, and the bus was read
 5 us after each change (9 us for tap0).
 
 The test logic was taken through the kit's stock OpenROAD flow at its slow
@@ -346,9 +350,10 @@ slack is about 39 ns).
 7 Power-up
 ==========
 
-The amplifier settles within 0.99 us of vdd reaching 90% in either supply
-order, with trst_n left open (whole run). The bandgap in hb_bias sets the
-slowest corner (ss_3v0_m40c). While vddd is absent the level
+The amplifier settles within 0.11 us of vdd reaching 90% in either supply
+order, with trst_n left open (whole run; slowest at ss_3v0_85c). Before the
+repair of stage 3's window the bandgap in hb_bias set the slowest corner,
+0.99 us at ss_3v0_m40c (whole run of commit 2b65690). While vddd is absent the level
 shifters hold the normal-mode state, and every flip-flop of the test logic is
 cleared by trst_n. Figure 4 shows both orders at tt_3v3_27c.
 
@@ -363,19 +368,19 @@ The signal path and its bias are drawn in Magic, one short script a cell on
 shared drawing procedures, and each cell is signed off on its own with DRC
 (the kit's KLayout deck), LVS (Magic and netgen) and one row that its
 capacitance-only extraction can move. The table below gives the figures of
-the `.ci/run` of commit 2b65690 (SIGNOFF PASS for every cell, extracted).
+the `.ci/run` of commit 66b83ec (SIGNOFF PASS for every cell, extracted).
 
 ===========  =========  ================================================  ===================  ============================
 Cell         Area       Row                                               Limit                Worst, extracted
 ===========  =========  ================================================  ===================  ============================
 hb_stage1    8501 um2   input-referred stage noise, 1 MHz                 at most 7.0 nV/rtHz  3.64 nV/rtHz, ss_3v0_85c
-hb_stage2    11854 um2  pole driving hb_stage3                            at least 120 MHz     253.8 MHz, ss_3v0_85c
-hb_stage3    4435 um2   bandwidth from stage 2's outputs to the load      at least 60 MHz      64.8 MHz, ss_3v0_85c
-hb_cmfb      13155 um2  common-mode loop phase margin                     at least 60 deg      66.1 deg, ff_3v6_m40c
+hb_stage2    11854 um2  pole driving hb_stage3                            at least 120 MHz     252.7 MHz, ss_3v0_85c
+hb_stage3    4204 um2   bandwidth from stage 2's outputs to the load      at least 60 MHz      65.2 MHz, ss_3v0_85c
+hb_cmfb      15011 um2  common-mode loop phase margin                     at least 60 deg      63.9 deg, ff_3v6_m40c
 hb_bias      35471 um2  start-up of ib1 and ibf from a supply ramp        at most 10 us        2.90 us, ss_3v0_85c
 ===========  =========  ================================================  ===================  ============================
 
-The five cells take 73417 um2 together. The test network, the test logic
+The five cells take 75041 um2 together. The test network, the test logic
 and the assembly of the macro are not drawn yet. Figures 5 to 9 show the
 cells.
 

@@ -42,9 +42,9 @@ are off, in the break cycle of every change of test setting.
 ## Results
 
 The figures below come from the whole `signoff run signoff/hogback.toml`
-of one `.ci/run` on a fresh clone of commit 2b65690 (1133 s of
-specification checks at -j 8, all three planted faults caught, 22 minutes
-44 seconds in all). The five drawn cells (hb_stage1, hb_stage2, hb_stage3,
+of one `.ci/run` on a fresh clone of commit 66b83ec (1266 s of
+specification checks at -j 8, all three planted faults caught, 23 minutes
+15 seconds in all). The five drawn cells (hb_stage1, hb_stage2, hb_stage3,
 hb_cmfb and hb_bias) were simulated extracted from their layouts
 (capacitance only), and the test network from its schematics. Each row
 gives the worst figure over the five locked corners, the corner where it
@@ -54,43 +54,48 @@ the same figures with plots.
 
 | Row | Limit | Worst | at | tt_3v3_27c |
 |---|---|---|---|---|
-| gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.05 to 23.70 dB | ss_3v0_85c, ff_3v6_m40c | 23.42 dB |
-| gain_mismatch, 40 samples | 22.5 to 24.5 dB | 22.95 to 23.78 dB | ss_3v0_85c s5, ff_3v6_m40c s4 | sigma 0.065 dB (8 samples) |
-| bandwidth, -3 dB | at least 30 MHz | 48.0 MHz | ss_3v0_85c | 54.2 MHz |
-| noise, input-referred, 1 MHz | at most 8 nV/rtHz | 4.68 nV/rtHz | ss_3v0_85c | 3.98 nV/rtHz |
-| im3, 4.9 and 5.1 MHz, 0.8 V p-p composite | at most -45 dBc | -51.4 dBc | ss_3v0_m40c | -54.0 dBc |
-| cm_phase_margin | at least 55 deg | 66.0 deg | ff_3v6_m40c | 71.5 deg |
-| test_gain, test-mode against normal gain | at most 0.3 dB | 0.016 dB | ss_3v0_m40c | 0.010 dB |
-| supply_current (typical corner only) | at most 5 mA | | | 4.47 mA |
-| function_typical, transient, 0.8 V p-p | 22.5 to 24.5 dB | | | 23.32 dB |
-| function, transient, 0.8 V p-p | 22.5 to 24.5 dB | 22.96 to 23.59 dB | ss_3v0_85c, ff_3v6_m40c | 23.32 dB |
-| startup, both supply orders | at most 10 us | 0.99 us | ss_3v0_m40c | 0.10 us |
-| startup_output, offset cancelled | at most 1 dB | 0.033 dB | ss_3v0_m40c | 0.024 dB |
+| gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.29 to 23.85 dB | ss_3v0_85c, ff_3v6_m40c | 23.60 dB |
+| gain_mismatch, 40 samples | 22.5 to 24.5 dB | 23.16 to 23.95 dB | ss_3v0_85c s5, ff_3v6_m40c s6 | sigma 0.079 dB (8 samples) |
+| bandwidth, -3 dB | at least 30 MHz | 48.1 MHz | ss_3v0_85c | 54.1 MHz |
+| noise, input-referred, 1 MHz | at most 8 nV/rtHz | 4.66 nV/rtHz | ss_3v0_85c | 3.96 nV/rtHz |
+| im3, 4.9 and 5.1 MHz, 0.8 V p-p composite | at most -45 dBc | -51.5 dBc | ss_3v0_m40c | -54.3 dBc |
+| cm_phase_margin | at least 55 deg | 63.9 deg | ff_3v6_m40c | 68.1 deg |
+| test_gain, test-mode against normal gain | at most 0.3 dB | 0.015 dB | ss_3v0_m40c | 0.010 dB |
+| supply_current (typical corner only) | at most 5 mA | | | 4.46 mA |
+| function_typical, transient, 0.8 V p-p | 22.5 to 24.5 dB | | | 23.50 dB |
+| function, transient, 0.8 V p-p | 22.5 to 24.5 dB | 23.20 to 23.74 dB | ss_3v0_85c, ff_3v6_m40c | 23.50 dB |
+| startup, both supply orders | at most 10 us | 0.11 us | ss_3v0_85c | 0.10 us |
+| startup_output, offset cancelled | at most 1 dB | 0.032 dB | ss_3v0_m40c | 0.024 dB |
 | level_drop, vdd to stage 3's input | 1.204 to 1.471 V | 1.310 to 1.344 V | ss_3v0_m40c, ff_3v6_m40c | 1.337 V |
 | bias_loop_margin, bandgap loop | at least 60 deg | 69.1 deg | ff_3v6_m40c | 73.2 deg |
-| pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.207 V (stage 3) | ss_3v0_m40c | 0.280 V |
+| pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.258 V (stage 3) | ss_3v0_85c | 0.289 V |
 | tail_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.229 V (stage 1) | ss_3v0_85c | 0.414 V |
-| switch_overdrive at the output crest | at least 0.15 V | 0.354 V | ss_3v0_85c | 0.392 V |
-| model_noise, model against transistors, 1 MHz | at most 1 dB | 0.012 dB | ss_3v0_85c | 0.009 dB |
+| stage3_pair_margin, over 8 samples a corner | at least 0.15 V | 0.219 V | ss_3v0_m40c s1 | sigma 22.4 mV (8 samples) |
+| stage3_tail_margin, over 8 samples a corner | at least 0.15 V | 0.235 V | ss_3v0_85c s2 | sigma 13.4 mV (8 samples) |
+| bias_copy_margin, hb_bias's cascodes M8 and M10 | at least 0.1 V | 0.203 V | ss_3v0_85c | 0.595 V |
+| switch_overdrive at the output crest | at least 0.15 V | 0.346 V | ff_3v6_m40c | 0.385 V |
+| model_noise, model against transistors, 1 MHz | at most 1 dB | 0.011 dB | ss_3v0_85c | 0.009 dB |
 | logic_bench, logic_reset (Icarus, RTL) | 0, 0 | | | 0, 0 |
 | flow_routed, routing and antenna violations | 0 | | | 0 |
 | flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | | | 0.391 ns, 0.121 ns |
-| offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 0.85 mV |
-| sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 74.9 dB | ss_3v0_m40c | 76.7 dB |
+| offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 0.99 mV |
+| sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 74.2 dB | ss_3v0_m40c | 76.9 dB |
 
 The headroom bench also prints the margin of each stage (project rows
-stage1_pair_margin to stage3_tail_margin, stage 3's held to at least
-0.15 V), all at least 0.20 V in the same run, and of hb_cmfb's tails, error
-pair and mirror (cmfb_tail_margin, cmfb_pair_margin and cmfb_mirror_margin,
-at least 0.34 V). Every margin comes from gauge devices held at the node
-voltages of its device, so it stays readable once the cell is extracted.
+stage1_pair_margin to stage3_tail_margin; stage 3's, held to at least
+0.15 V, run over the 8 mismatch samples of each corner), all at least
+0.219 V in the same run, and of hb_cmfb's tails, error pair and mirror
+(cmfb_tail_margin, cmfb_pair_margin and cmfb_mirror_margin, at least
+0.36 V). Every margin comes from gauge devices held at the node voltages of
+its device, so it stays readable once the cell is extracted. The headroom
+bench sweeps the input once through the output's trough and crest and
+reads each state where the load crosses -0.4 and +0.4 V, linear between
+two points 2 mV apart, so one operating point serves both states.
 
 The model figures are from the model bench (model, parameters from block
 benches at each corner), the flow figures from the stock OpenROAD flow at
 its slow and fast corners, and the rest from the transistors. signoff/pending
-holds one item, the gain over the crossed corners, which misses the aim of
-23.5 +/- 0.5 dB and, over mismatch at ss_3v0_85c_bcs, the specification's
-22.5 dB.
+is empty.
 
 Three planted faults are patches that signoff applies to a copy, each of
 which says in its first lines that it is a deliberate test bug. All three
@@ -98,7 +103,7 @@ were caught in the run above.
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| replica_shift_length | hb_cmfb's shift resistor at the degeneration's length, schematic and layout (switch overdrive 0.088 V at tt_3v3_27c, signoff sim, hb_cmfb extracted) | row switch_overdrive |
+| replica_shift_length | hb_cmfb's shift resistor at the degeneration's length, schematic and layout (switch overdrive 0.098 to 0.120 V over the five corners in the run above) | row switch_overdrive |
 | stage1_rs_length | hb_stage1's degeneration at stage 2's length, schematic and layout (model gain 23.47 to 22.02 dB at tt_3v3_27c) | row gain |
 | no_break_cycle | break-before-make term of hb_testctrl removed | row logic_bench |
 
@@ -107,11 +112,17 @@ Ten crossed corners, which put slow devices against low-resistance passives,
 fast devices hot at the low supply and typical devices against either passive
 corner, are run outside CI by `make crossed` (sweeps/crossed.toml). On commit
 37df8c2, with every drawn cell extracted, it met all 280 rows at those
-corners in 43 minutes on 8 cores, and no run fell back to a transient
-operating point or stopped on its time step. The nominal gain there spans
-22.62 dB (ss_3v0_85c_bcs) to 24.09 dB (ff_3v6_m40c_wcs), and stage 3 keeps at
-least 0.173 V of pair margin (ff_3v6_m40c_wcs) and 0.184 V of tail margin
-(ss_3v0_85c_bcs). The datasheet, sections 4.1 and 4.2, gives the figures.
+corners in 43 minutes on 8 cores. It was not run again after the repair of
+stage 3's window and gain. On commit 6b5392e the headroom, level and ac
+benches were run at all fifteen corners one at a time (signoff sim, every
+drawn cell extracted): the nominal gain spans 23.06 dB (ss_3v0_85c_bcs) to
+23.92 dB (ff_3v6_m40c_wcs), and stage 3 keeps at least 0.222 V of pair
+margin (ff_3v0_85c_wcs) and 0.233 V of tail margin (ss_3v0_85c_bcs). Over
+30 mismatch samples of a seed that no row uses, stage 3 keeps at least
+0.191 V (pair, ff_3v6_m40c_wcs) and 0.198 V (tail, ss_3v0_85c_bcs), and
+the gain stays within 22.92 to 23.13 dB at ss_3v0_85c_bcs and 23.72 to
+24.04 dB at ff_3v6_m40c_wcs. The datasheet, sections 4.1 and 4.2, gives
+the figures, and the design failures record, sections 16 to 18, the repair.
 
 The three largest contributors to the offset, from a chain mismatch run on
 the schematics at tt_3v3_27c with the mismatch of one group of devices at a
@@ -155,9 +166,9 @@ LVS match (Magic and netgen).
 | Cell | Area | Row | Limit | Worst, extracted | at | tt_3v3_27c |
 |---|---|---|---|---|---|---|
 | hb_stage1 | 8501 um2 | input-referred noise at 1 MHz, hb_bias and hb_stage2 around it | at most 7.0 nV/rtHz | 3.64 nV/rtHz | ss_3v0_85c | 3.12 nV/rtHz |
-| hb_stage2 | 11854 um2 | pole driving hb_stage3, from hb_stage1's outputs | at least 120 MHz | 253.8 MHz | ss_3v0_85c | 286.9 MHz |
-| hb_stage3 | 4435 um2 | bandwidth from stage 2's outputs to the switch quad | at least 60 MHz | 64.8 MHz | ss_3v0_85c | 74.2 MHz |
-| hb_cmfb | 13155 um2 | common-mode loop phase margin with hb_stage3 and the quad | at least 60 deg | 66.1 deg | ff_3v6_m40c | 71.5 deg |
+| hb_stage2 | 11854 um2 | pole driving hb_stage3, from hb_stage1's outputs | at least 120 MHz | 252.7 MHz | ss_3v0_85c | 285.9 MHz |
+| hb_stage3 | 4204 um2 | bandwidth from stage 2's outputs to the switch quad | at least 60 MHz | 65.2 MHz | ss_3v0_85c | 74.2 MHz |
+| hb_cmfb | 15011 um2 | common-mode loop phase margin with hb_stage3 and the quad | at least 60 deg | 63.9 deg | ff_3v6_m40c | 68.2 deg |
 | hb_bias | 35471 um2 | start-up of ib1 and ibf from a 1 us ramp of vdd and iref | at most 10 us | 2.90 us | ss_3v0_85c | 2.29 us |
 
 signoff/hogback.toml simulates all five drawn cells extracted in every
