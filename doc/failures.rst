@@ -410,8 +410,7 @@ ff_3v0_85c_wcs, fs_3v0_m40c and ss_3v6_m40c (signoff sim, powerup, every
 drawn cell extracted).
 
 The clean-clone run before it, of commit 764caea, had shown that the
-configuration's noopiter, which
-sends every operating point straight to gmin stepping, also skipped the
-plain Newton iteration that the powerup bench's uic transients need at
-their first time point; there every run stopped at once. The powerup deck
-sets noopiter=0 for itself.
+configuration's noopiter, which sends every operating point straight to
+gmin stepping, also skipped the plain Newton iteration that the powerup
+bench's uic transients need at their first time point; there every run
+stopped at once. The powerup deck sets noopiter=0 for itself.
