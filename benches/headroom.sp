@@ -99,8 +99,8 @@ xcmfb_m6  held_cm_s1 held_cm_pb    vdd        vdd sg13_hv_pmos w=32u l=1u   ng=4
 xcmfb_m11 held_cm_s2 held_cm_pb    vdd        vdd sg13_hv_pmos w=32u l=1u   ng=4 $ hb_cmfb M11
 xcmfb_m7  held_cm_d1 held_cm_sense held_cm_s1 vdd sg13_hv_pmos w=40u l=0.5u ng=4 $ hb_cmfb M7
 xcmfb_m8  held_vctl  held_cm_vref  held_cm_s2 vdd sg13_hv_pmos w=40u l=0.5u ng=4 $ hb_cmfb M8
-xcmfb_m9  held_cm_d1 held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u   ng=1 $ hb_cmfb M9
-xcmfb_m10 held_vctl  held_cm_d1    0          0   sg13_hv_nmos w=4u  l=1u   ng=1 $ hb_cmfb M10
+xcmfb_m9  held_cm_d1 held_cm_d1    0          0   sg13_hv_nmos w=8u  l=2u   ng=2 $ hb_cmfb M9
+xcmfb_m10 held_vctl  held_cm_d1    0          0   sg13_hv_nmos w=8u  l=2u   ng=2 $ hb_cmfb M10
 
 * ----------------------------------------------------------------------------
 * Gauges of hb_bias's cascoded copies
