@@ -161,30 +161,36 @@ def spice_number(text):
     return float(lowered)
 
 
-def device_geometry(cell, name):
-    """w, l and m of one device line in a leaf-cell netlist."""
-    path = NETLIST_DIR / f"{cell}.spice"
+def device_line(cell, name):
+    """Words of one device line in a leaf-cell netlist."""
     for line in cell_text(cell).splitlines():
         words = line.split()
         if words and words[0] == name:
-            fields = dict(word.split("=", 1) for word in words if "=" in word)
-            try:
-                return (spice_number(fields["w"]), spice_number(fields["l"]),
-                        spice_number(fields.get("m", "1")))
-            except (KeyError, ValueError):
-                raise CharacteriseError(f"{path}: garbled device line: {line}") from None
-    raise CharacteriseError(f"{path}: no device {name}")
+            return words
+    raise CharacteriseError(f"{NETLIST_DIR / f'{cell}.spice'}: no device {name}")
+
+
+def garbled(cell, words):
+    return CharacteriseError(f"{NETLIST_DIR / f'{cell}.spice'}: garbled device line: {' '.join(words)}")
+
+
+def device_geometry(cell, name):
+    """w, l and m of one device line in a leaf-cell netlist."""
+    words = device_line(cell, name)
+    fields = dict(word.split("=", 1) for word in words if "=" in word)
+    try:
+        return (spice_number(fields["w"]), spice_number(fields["l"]),
+                spice_number(fields.get("m", "1")))
+    except (KeyError, ValueError):
+        raise garbled(cell, words) from None
 
 
 def device_model(cell, name):
     """Model name of one resistor line (XR name a b body model w= l=) in a leaf-cell netlist."""
-    for line in cell_text(cell).splitlines():
-        words = line.split()
-        if words and words[0] == name:
-            if len(words) < 5 or "=" in words[4]:
-                raise CharacteriseError(f"{NETLIST_DIR / f'{cell}.spice'}: garbled device line: {line}")
-            return words[4]
-    raise CharacteriseError(f"{NETLIST_DIR / f'{cell}.spice'}: no device {name}")
+    words = device_line(cell, name)
+    if len(words) < 5 or "=" in words[4]:
+        raise garbled(cell, words)
+    return words[4]
 
 
 def pair_devices(text, cell):

@@ -53,15 +53,18 @@ proc mos {w l nf extra} {
 # The generator centres each resistor on the 5 nm grid, so a length that
 # is an odd multiple of 5 nm is drawn 5 nm longer (1.125 um becomes 1.13
 # um, inside the 1% that LVS allows).
-proc rppd {w l vias} {
-    return [dict create device rppd w $w width $w \
+proc poly_resistor {device w l vias} {
+    return [dict create device $device w $w width $w \
         params [list w $w l $l m 1 nx 1 guard 0 bar 0 vias $vias doports 0]]
+}
+
+proc rppd {w l vias} {
+    return [poly_resistor rppd $w $l $vias]
 }
 
 # rhigh, drawn by the kit's generator as rppd is, 0.86 um of heads over l
 proc rhigh {w l vias} {
-    return [dict create device rhigh w $w width $w \
-        params [list w $w l $l m 1 nx 1 guard 0 bar 0 vias $vias doports 0]]
+    return [poly_resistor rhigh $w $l $vias]
 }
 
 # a row of gencells centred on x = 0 with its lower edge at y
@@ -117,9 +120,13 @@ proc column_to_bus {xc y bus {via via2}} {
 # Resistor end (side 1 top, -1 bottom) up to Metal4, which then runs onto
 # a Metal3 bus. Metal4 crosses the other buses, and Metal2 is left free
 # for the transistor columns that land on the same buses.
+proc res_mid {bbox} {
+    return [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+}
+
 proc res_drop {bbox side bus} {
     lassign $bus bus_y1 bus_y2
-    set xc   [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+    set xc   [res_mid $bbox]
     set half [expr {max(([lindex $bbox 2] - [lindex $bbox 0]) / 2.0 - 0.1, 0.2)}]
     set x1   [expr {$xc - $half}]
     set x2   [expr {$xc + $half}]

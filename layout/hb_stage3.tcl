@@ -139,9 +139,6 @@ set sn_bus [next_bus $sp_bus]
 res_drop [dict get $rs_row r3] -1 $tsp_bus
 res_drop [dict get $rs_row r9] 1 $sn_bus
 
-proc res_mid {bbox} {
-    return [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
-}
 lassign [dict get $rs_row r3] - - - r3_top
 lassign [dict get $rs_row r8] - r8_bottom - r8_top
 set ra_y [expr {$r3_top - 0.15}]
