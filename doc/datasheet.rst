@@ -100,7 +100,7 @@ tt_3v3_27c_bcs   tt       bcs       3.3 V  1.2 V   27 C    typical devices, low-
 ============================
 
 The table below gives the rows of the specification from the whole run
-(SIGNOFF PASS, every row met, in the `.ci/run` of commit 66b83ec). The
+(SIGNOFF PASS, every row met, in the `.ci/run` of commit dc2d94f). The
 mismatch rows draw 8 fixed seeds a corner, and the offset 30. The IM3 rows
 hold 0.8 V p-p of composite differential output, 0.4 V p-p a tone.
 
@@ -220,7 +220,7 @@ ss_3v0_85c_bcs), the switch overdrive at least 0.266 V and hb_bias's
 cascodes at least 0.189 V (ss_3v0_85c_bcs). Before the repair the same
 kind of run (seed 7) gave a pair margin of 0.101 V at ff_3v6_m40c_wcs
 (sigma 38.5 mV). The generator's loop keeps 69.1 to 76.7 degrees of phase
-margin (bgloop bench, whole run of commit 66b83ec).
+margin (bgloop bench, whole run of commit dc2d94f).
 
 The bandwidth is smallest at ss_3v0_85c, 48.1 MHz (ac, cells extracted).
 Capacitance added on each of outp and outn lowers it by about 19 MHz per
@@ -368,7 +368,7 @@ The signal path and its bias are drawn in Magic, one short script a cell on
 shared drawing procedures, and each cell is signed off on its own with DRC
 (the kit's KLayout deck), LVS (Magic and netgen) and one row that its
 capacitance-only extraction can move. The table below gives the figures of
-the `.ci/run` of commit 66b83ec (SIGNOFF PASS for every cell, extracted).
+the `.ci/run` of commit dc2d94f (SIGNOFF PASS for every cell, extracted).
 
 ===========  =========  ================================================  ===================  ============================
 Cell         Area       Row                                               Limit                Worst, extracted

@@ -431,7 +431,7 @@ every drawn cell extracted, commit 6b5392e).
        steered tails are 50 um wide.
      - stage3_pair_margin and stage3_tail_margin over the run's 8 samples a
        corner: at least 0.219 V and 0.235 V in the whole run of commit
-       66b83ec. Ran as well: over 30 samples of seed 11 the pair margin
+       dc2d94f. Ran as well: over 30 samples of seed 11 the pair margin
        is at least 0.191 V (ff_3v6_m40c_wcs), 0.218 V (ss_3v0_m40c) and
        0.313 V (ss_3v0_85c_bcs), the tail margin at least 0.868, 0.254 and
        0.198 V. Closed.
@@ -499,7 +499,7 @@ every drawn cell extracted, commit 6b5392e).
      - medium
      - As S1.
      - The im3 row at the cold corners: -51.5 dBc at ss_3v0_m40c in the
-       whole run of commit 66b83ec. Closed.
+       whole run of commit dc2d94f. Closed.
 
 7 Review of the widened window
 ==============================
@@ -541,7 +541,7 @@ remaining spread of the shift sound.
      - None needed: the headroom bench holds the load at the crest and
        the trough, so every margin includes the source swing.
      - stage3_tail_margin: 0.235 V over the whole run's samples (commit
-       66b83ec). Closed.
+       dc2d94f). Closed.
    * - T3
      - The shift mirror's unit at L = 4 um raises its diode's Vgs to
        1.33 V and leaves hb_bias's cascode M10, which feeds it, without
@@ -551,8 +551,9 @@ remaining spread of the shift sound.
        at ss_3v0_m40c); gauges of hb_bias's cascodes M8 and M10 and the
        row bias_copy_margin (at least 0.1 V) were added.
      - bias_copy_margin: 0.203 V at ss_3v0_85c in the whole run of commit
-       66b83ec. Ran as well: at least 0.203 V over the fifteen corners and 0.189 V over 30 samples at ss_3v0_85c_bcs (at
-       L = 4 um the schematic gave -3 mV at ss_3v0_m40c). Closed.
+       dc2d94f. Ran as well: at least 0.203 V over the fifteen corners and
+       0.189 V over 30 samples at ss_3v0_85c_bcs (at L = 4 um the
+       schematic gave -3 mV at ss_3v0_m40c). Closed.
    * - T4
      - The steered current, and so the loop's gm, peaks at ss_3v6_m40c_bcs,
        which is not among the fifteen corners.

@@ -42,9 +42,9 @@ are off, in the break cycle of every change of test setting.
 ## Results
 
 The figures below come from the whole `signoff run signoff/hogback.toml`
-of one `.ci/run` on a fresh clone of commit 66b83ec (1266 s of
+of one `.ci/run` on a fresh clone of commit dc2d94f (1270 s of
 specification checks at -j 8, all three planted faults caught, 23 minutes
-15 seconds in all). The five drawn cells (hb_stage1, hb_stage2, hb_stage3,
+10 seconds in all). The five drawn cells (hb_stage1, hb_stage2, hb_stage3,
 hb_cmfb and hb_bias) were simulated extracted from their layouts
 (capacitance only), and the test network from its schematics. Each row
 gives the worst figure over the five locked corners, the corner where it
