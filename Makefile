@@ -15,7 +15,8 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 DRAWN    := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.inc) \
             build/netlist/hb_testctrl.spice
-STDLIB   := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+FLOW_DIR := build/flow
+ROUTED   := $(FLOW_DIR)/results/ihp-sg13g2/hb_testctrl/base
 
 .PHONY: all netlist layout plot plots test logic flow check crossed clean
 .DELETE_ON_ERROR:
@@ -46,13 +47,13 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/%.inc: build/netlist/%.spice
 	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $< > $@
 
-build/syn/hb_testctrl.v: rtl/hb_testctrl.sv syn/hb_testctrl.ys
-	@mkdir -p build/syn
-	test -f $(STDLIB)
-	ln -sf $(STDLIB) build/syn/sg13g2_stdcell_typ_1p20V_25C.lib
-	TMPDIR=/tmp yosys -q -l build/syn/yosys.log -s syn/hb_testctrl.ys
+# The test logic as routed: the decks and the macro's LVS take the flow's
+# own netlist, so what is simulated is what is drawn.
+$(ROUTED)/6_final.v $(ROUTED)/6_final.gds $(ROUTED)/6_final.def &: rtl/hb_testctrl.sv \
+		$(wildcard syn/*.mk syn/*.tcl syn/*.sdc syn/*.sh)
+	sh syn/flow.sh $(FLOW_DIR)
 
-build/netlist/hb_testctrl.spice: build/syn/hb_testctrl.v scripts/verilog_to_spice.py
+build/netlist/hb_testctrl.spice: $(ROUTED)/6_final.v scripts/verilog_to_spice.py
 	@mkdir -p build/netlist
 	$(PYTHON) scripts/verilog_to_spice.py $< $@
 
@@ -71,6 +72,15 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	  > $*.log 2>&1 < /dev/null
 	test -s $@
 	$(PYTHON) layout/extblock.py $@
+
+# The macro reads every cell's GDS and the routed logic as they stand.
+build/layout/hogback.gds: layout/hogback.tcl layout/draw.tcl $(ROUTED)/6_final.gds $(ROUTED)/6_final.def \
+		$(filter-out build/layout/hogback.gds,$(DRAWN:%=build/layout/%.gds))
+	@mkdir -p build/layout
+	rm -f $@ build/layout/hogback.lef
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hogback.tcl \
+	  > hogback.log 2>&1 < /dev/null
+	test -s $@ && test -s build/layout/hogback.lef
 
 plot: $(DRAWN:%=doc/%_layout.png)
 

@@ -1,7 +1,8 @@
 * ----------------------------------------------------------------------------
 * hogback.spice : hogback loop amplifier, macro top level
 * ----------------------------------------------------------------------------
-* Hand-written netlist of leaf cells. The test logic comes from synthesis.
+* Hand-written netlist of leaf cells. The test logic is the flow's routed
+* netlist, whose ports come in the flow's order.
 
 .include ../build/netlist/hb_testctrl.spice
 
@@ -37,8 +38,8 @@ xtap3   vdd vss outp outn busp busn en_tap3 enb_tap3        hb_tap
 * test control and level shifting
 xpull   trst_n vss                                          hb_pulldown
 xsupok  vdd vddd vss vddd_ok                                hb_supplyok
-xctl    vddd vss tclk trst_n tmode tsel0 tsel1
-+       in_norm in_test tap_en0 tap_en1 tap_en2 tap_en3     hb_testctrl
+xctl    vddd vss in_norm in_test tclk tmode trst_n
++       tap_en0 tap_en1 tap_en2 tap_en3 tsel0 tsel1         hb_testctrl
 xlsn    vdd vddd vss in_norm en_norm enb_norm vddd_ok       hb_levelshift_on
 xlst    vdd vddd vss in_test en_test enb_test vddd_ok       hb_levelshift
 xls0    vdd vddd vss tap_en0 en_tap0 enb_tap0 vddd_ok       hb_levelshift

@@ -22,9 +22,10 @@ export SLOW_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.l
 export FAST_LIB_FILES     = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 
 # Floorplan
-# The 17.5 um margin holds the platform's core ring.
-export DIE_AREA           = 0 0 120 120
-export CORE_AREA          = 17.5 17.5 102.5 102.5
+# The 17.5 um margin holds the platform's core ring. The cells fill about
+# 40% of the core.
+export DIE_AREA           = 0 0 95 95
+export CORE_AREA          = 17.5 17.5 77.5 77.5
 export PLACE_DENSITY      = 0.5
 
 # Routing tracks on the cells' own grid
@@ -50,3 +51,6 @@ export PRE_DETAIL_ROUTE_TCL = $(PROJECT)/syn/flow_fill.tcl
 
 # Corner slack report
 export POST_FINAL_REPORT_TCL = $(PROJECT)/syn/flow_slack.tcl
+
+# Pins fixed on the east edge, facing the level shifters
+export IO_CONSTRAINTS     = $(PROJECT)/syn/flow_pins.tcl

@@ -1,0 +1,29 @@
+# ============================================================================
+# flow_pins.tcl : fixed pins of hb_testctrl on its east edge
+# ============================================================================
+# The level shifters stand in a column east of the block, and the macro's
+# wires land on these pins on Metal5. place_pin fixes them, so a change of
+# logic or of a flow setting cannot move them.
+
+set pin_layer  Metal5
+set pin_size   {2.0 0.5}
+set edge_x     95
+
+# pin  y (um)
+set pins {
+    tclk       85
+    trst_n     82
+    tmode      79
+    tsel[1]    76
+    tsel[0]    73
+    tap_en[3]  62
+    tap_en[2]  52
+    tap_en[1]  42
+    tap_en[0]  32
+    in_test    22
+    in_norm    12
+}
+
+foreach {pin y} $pins {
+    place_pin -pin_name $pin -layer $pin_layer -location [list $edge_x $y] -pin_size $pin_size
+}
