@@ -11,10 +11,12 @@ CELL_CONFIGS    := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.tom
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
-DRAWN    := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch))) hb_levelshift_on
+DRAWN    := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl)))) hb_levelshift_on
 NETLISTS := $(CELLS:%=build/netlist/%.spice) $(CELLS:%=build/netlist/%.inc) \
             build/netlist/hb_testctrl.spice
+# cells without a poly resistor, which layout/extblock.py refuses
+NO_POLY_RES := hb_inswitch hb_tap hb_supplyok
 FLOW_DIR := build/flow
 ROUTED   := $(FLOW_DIR)/results/ihp-sg13g2/hb_testctrl/base
 
@@ -41,6 +43,15 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist build/home/.xschem
 	cd build/netlist && HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  -o . --tcl 'set undo_type memory' ../../xschem/$*.sch
+	! grep -q 'net[0-9]' $@
+
+# xschem names the subcircuit after the schematic's file, so the forced-on
+# shifter is netlisted through a link of its own name
+build/netlist/hb_levelshift_on.spice: xschem/hb_levelshift.sch
+	@mkdir -p build/netlist build/home/.xschem build/xschem
+	ln -sf ../../xschem/hb_levelshift.sch build/xschem/hb_levelshift_on.sch
+	cd build/netlist && HOME=$(CURDIR)/build/home xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  -o . --tcl 'set undo_type memory; set levelshift_on 1' ../xschem/hb_levelshift_on.sch
 	! grep -q 'net[0-9]' $@
 
 # plain subcircuits for hand-run block benches
@@ -71,7 +82,7 @@ build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl \
 	  > $*.log 2>&1 < /dev/null
 	test -s $@
-	$(PYTHON) layout/extblock.py $@
+	$(if $(filter $*,$(NO_POLY_RES)),,$(PYTHON) layout/extblock.py $@)
 
 # The macro reads every cell's GDS and the routed logic as they stand.
 build/layout/hogback.gds: layout/hogback.tcl layout/draw.tcl $(ROUTED)/6_final.gds $(ROUTED)/6_final.def \
@@ -81,6 +92,16 @@ build/layout/hogback.gds: layout/hogback.tcl layout/draw.tcl $(ROUTED)/6_final.g
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/hogback.tcl \
 	  > hogback.log 2>&1 < /dev/null
 	test -s $@ && test -s build/layout/hogback.lef
+
+# Both shifters come from one script, the forced-on one with LEVELSHIFT_ON
+# set. They hold no poly resistor, so extblock.py has nothing to add.
+build/layout/hb_levelshift.gds build/layout/hb_levelshift_on.gds: build/layout/%.gds: \
+		layout/hb_levelshift.tcl layout/draw.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	cd build/layout && LEVELSHIFT_ON=$(if $(filter %_on,$*),1,0) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  ../../layout/hb_levelshift.tcl > $*.log 2>&1 < /dev/null
+	test -s $@
 
 plot: $(DRAWN:%=doc/%_layout.png)
 

@@ -645,3 +645,350 @@ proc degenerated_stage {tail_bus rs_w rs_l pair_finger pair_l pair_fingers rl_w 
     return [dict create rs_row $rs_row sp_bus $sp_bus sn_bus $sn_bus pair $pair rl_row $rl_row \
         cm_bus $cm_bus r0_box $r0_box vdd_bus $vdd_bus]
 }
+
+# ----------------------------------------------------------------------------
+# Strip chains and Metal4 ports (hb_atten, hb_pulldown)
+# ----------------------------------------------------------------------------
+
+# Metal2 head of a strip drawn with vias 1 (side 1 top, -1 bottom), as the
+# kit's generator places it
+proc strip_head {bbox side} {
+    lassign $bbox x1 y1 x2 y2
+    if {$side > 0} {
+        return [list [expr {$x1 + 0.07}] [expr {$y2 - 0.375}] [expr {$x2 - 0.07}] [expr {$y2 - 0.005}]]
+    }
+    return [list [expr {$x1 + 0.07}] [expr {$y1 + 0.005}] [expr {$x2 - 0.07}] [expr {$y1 + 0.375}]]
+}
+
+# neighbouring strips in series, joined on Metal2 at the top first, then
+# at the bottom, and so on
+proc strip_chain {row names} {
+    set side 1
+    foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
+        lassign [strip_head [dict get $row $a] $side] x1 y1
+        lassign [strip_head [dict get $row $b] $side] - - x2 y2
+        rect m2 $x1 $y1 $x2 $y2
+        set side [expr {-$side}]
+    }
+}
+
+# Metal2 from a strip head straight down (side -1) or up (side 1) to y
+proc head_to {bbox side y} {
+    lassign [strip_head $bbox $side] x1 y1 x2 y2
+    rect m2 $x1 [expr {min($y, $y1)}] $x2 [expr {max($y, $y2)}]
+}
+
+# Metal4 pad with plates and vias down to the layer from (m1, m2 or m3)
+proc pad_stack {x1 y1 x2 y2 {from m2}} {
+    set layers [lrange {m1 m2 m3 m4} [lsearch {m1 m2 m3 m4} $from] end]
+    foreach layer $layers {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    foreach via [lrange {via1 via2 via3} end-[expr {[llength $layers] - 2}] end] {
+        rect $via [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# port on a Metal4 pad, where the assembly drops its via4
+proc port_pad {name x1 y1 x2 y2 index {from m2}} {
+    pad_stack $x1 $y1 $x2 $y2 $from
+    label_port $name m4 $x1 $y1 $x2 $y2 $index
+}
+
+# ----------------------------------------------------------------------------
+# Mirrored halves (hb_inswitch, hb_tap, hb_inhold)
+# ----------------------------------------------------------------------------
+# These cells are drawn about the axis y = 0, the p half north of it (side
+# 1) and the n half south of it (side -1). The procedures take every y as
+# for the north half and reflect it for the south one.
+
+proc side_span {side y1 y2} {
+    if {$side > 0} {
+        return [list $y1 $y2]
+    }
+    return [list [expr {-$y2}] [expr {-$y1}]]
+}
+
+proc side_rect {side layer x1 y1 x2 y2} {
+    lassign [side_span $side $y1 $y2] low high
+    rect $layer $x1 $low $x2 $high
+}
+
+proc side_box {side box} {
+    lassign $box x1 y1 x2 y2
+    lassign [side_span $side $y1 $y2] low high
+    return [list $x1 $low $x2 $high]
+}
+
+# Row of gencells from x, each part with its box from y up to y plus its
+# height. Returns the boxes in north coordinates.
+proc side_row {side x y gap parts} {
+    set boxes [dict create]
+    foreach {name part} $parts {
+        set low [expr {$side > 0 ? $y : -($y + [dict get $part height])}]
+        set box [side_box $side [dict get [place_from $x $low 0 [list $name $part]] $name]]
+        dict set boxes $name $box
+        set x [expr {[lindex $box 2] + $gap}]
+    }
+    return $boxes
+}
+
+# strips of a row in series, joined on Metal2 at the outer end first, then
+# at the axis end, and so on
+proc side_chain {side row names} {
+    set end 1
+    foreach a [lrange $names 0 end-1] b [lrange $names 1 end] {
+        lassign [strip_head [dict get $row $a] $end] x1 y1
+        lassign [strip_head [dict get $row $b] $end] - - x2 y2
+        side_rect $side m2 $x1 $y1 $x2 $y2
+        set end [expr {-$end}]
+    }
+}
+
+# Transmission-gate device with its gate contacts toward the axis. vias 100
+# puts Metal2 along every column; with vias 0 the columns stay on Metal1.
+proc gate_part {type w l nf side vias} {
+    set options [expr {$side > 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    lappend options viasrc $vias viadrn $vias
+    if {$type eq "pmos"} {
+        set part [pmos $w $l $nf $options]
+        dict set part height [expr {$w + 1.24}]
+    } else {
+        set part [mos $w $l $nf $options]
+        dict set part height [expr {$w + 0.55}]
+    }
+    dict set part vias $vias
+    return $part
+}
+
+# Metal3 bus, doubled on Metal2 where stacked
+proc side_bus {side x1 x2 bus stacked} {
+    lassign $bus y1 y2
+    side_rect $side m3 $x1 $y1 $x2 $y2
+    if {$stacked} {
+        side_rect $side m2 $x1 $y1 $x2 $y2
+        side_rect $side via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# Columns of a placed device onto the buses of its half: even columns rise
+# to the outer bus, odd ones fall across the gate strip to the inner bus.
+# The gate strip is widened toward the axis and run out to a Metal1 drop
+# at xdrop, which reaches the axis.
+proc gate_columns {side box part outer inner xdrop} {
+    lassign [inner $box $part] x1 y1 x2
+    set nf  [dict get $part nf]
+    set top [expr {$y1 + 0.37 + [dict get $part w]}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set xa [expr {[column_x [list $x1 $y1 $x2 $top] $nf $k] - 0.15}]
+        set xb [expr {$xa + 0.3}]
+        if {[dict get $part vias] == 0} {
+            set yv [expr {$k % 2 ? $y1 + 0.5 : $top - 0.4}]
+            side_rect $side via1 $xa $yv $xb [expr {$yv + 0.3}]
+        }
+        if {$k % 2 == 0} {
+            side_rect $side m2 $xa [expr {$top - 0.5}] $xb [lindex $outer 1]
+            side_rect $side via2 $xa [expr {[lindex $outer 0] + 0.1}] $xb [expr {[lindex $outer 1] - 0.1}]
+        } else {
+            side_rect $side m2 $xa [lindex $inner 0] $xb [expr {$y1 + 0.87}]
+            side_rect $side via2 $xa [expr {[lindex $inner 0] + 0.1}] $xb [expr {[lindex $inner 1] - 0.1}]
+        }
+    }
+    side_rect $side m1 [expr {min($x1 + 0.15, $xdrop - 0.25)}] [expr {$y1 - 0.4}] \
+        [expr {max($x2 - 0.15, $xdrop + 0.25)}] [expr {$y1 + 0.23}]
+    side_rect $side m1 [expr {$xdrop - 0.25}] 0 [expr {$xdrop + 0.25}] [expr {$y1 + 0.23}]
+}
+
+# Both halves of a transmission gate from x = 0 at the west edge, NMOS
+# west of PMOS. Side a lands on the outer buses, which end at the devices,
+# with its pads on the west edge; side b on the inner buses and the east
+# edge. en (Metal3) and enb (Metal2) meet on the axis and rise east of the
+# well tie, over which vdd rises. Every riser runs the whole height, so
+# that both halves see the same Metal4. Each device is {w l nf}. Returns a
+# dict with the pads by port, the ring box, and the x span of the south
+# edge left free of Metal4.
+proc gate_halves {nmos pmos inner_w outer_w stacked vias} {
+    lassign $nmos nmos_w nmos_l nmos_nf
+    lassign $pmos pmos_w pmos_l pmos_nf
+    set riser_w 1.5
+    set vdd_w   3.0
+    set pad_w   2.0
+    set pad_gap 0.6
+    set ndrop_x [expr {$pad_w + $pad_gap}]
+    set from    [expr {$stacked ? "m2" : "m3"}]
+
+    set axis_h [expr {$::gate_bus_w / 2.0 + 0.15}]
+    set inner  [list [expr {$axis_h + 0.5}] [expr {$axis_h + 0.5 + $inner_w}]]
+    set row_y  [expr {[lindex $inner 1] + 0.8}]
+    set active [expr {$row_y + 0.37 + max($nmos_w, $pmos_w)}]
+    set outer  [list [expr {$active + 0.6}] [expr {$active + 0.6 + $outer_w}]]
+    set ring_y [expr {[lindex $outer 1] + 1.6}]
+    set edge   [expr {$ring_y + $::ring_w}]
+
+    # devices and their columns
+    foreach side {1 -1} half {p n} {
+        set nmos_part [gate_part nmos $nmos_w $nmos_l $nmos_nf $side $vias]
+        set pmos_part [gate_part pmos $pmos_w $pmos_l $pmos_nf $side $vias]
+        set nmos_box [dict get [side_row $side [expr {$ndrop_x + 0.5}] $row_y 0 \
+            [list mn_$half $nmos_part]] mn_$half]
+        set pmos_box [dict get [side_row $side [expr {[lindex $nmos_box 2] + 1.5}] [expr {$row_y - 0.25}] 0 \
+            [list mp_$half $pmos_part]] mp_$half]
+        set pdrop_x [expr {[lindex [inner $pmos_box $pmos_part] 0] - 0.5}]
+        gate_columns $side $nmos_box $nmos_part $outer $inner $ndrop_x
+        gate_columns $side $pmos_box $pmos_part $outer $inner $pdrop_x
+    }
+    set pmos_inner [inner $pmos_box $pmos_part]
+    set outer_x2 [expr {[column_x $pmos_inner $pmos_nf [expr {$pmos_nf - $pmos_nf % 2}]] + 0.15}]
+    set inner_x1 [expr {[column_x $nmos_box $nmos_nf 1] - 0.15}]
+
+    # well and its tie
+    set tie_x1 [expr {[lindex $pmos_box 2] + 0.4}]
+    set tie_x2 [expr {$tie_x1 + 0.8}]
+    set vdd_x  [expr {($tie_x1 + $tie_x2) / 2.0}]
+    set well_y [expr {max([lindex $pmos_box 3], $active + 0.7)}]
+    rect nwell [lindex $pmos_box 0] -$well_y [expr {$tie_x2 + 0.7}] $well_y
+    ntap $tie_x1 -$active $tie_x2 $active
+    foreach side {1 -1} {
+        pad_stack {*}[side_box $side [list $tie_x1 [expr {$row_y + 0.37}] $tie_x2 $active]] m1
+    }
+
+    # gate lines on the axis
+    set en_x  [expr {$vdd_x + $vdd_w / 2.0 + $pad_gap + $riser_w / 2.0}]
+    set enb_x [expr {$en_x + $riser_w + $pad_gap}]
+    foreach layer {m1 via1 m2 via2} inset {0 0.1 0 0.1} {
+        rect $layer [expr {$ndrop_x - 0.25 + $inset}] [expr {$inset - $axis_h}] \
+            [expr {$ndrop_x + 0.25 - $inset}] [expr {$axis_h - $inset}]
+    }
+    rect m3 [expr {$ndrop_x - 0.25}] -$axis_h [expr {$en_x + 0.4}] $axis_h
+    pad_stack [expr {$en_x - 0.4}] -$axis_h [expr {$en_x + 0.4}] $axis_h m3
+    rect m2 [expr {$pdrop_x - 0.25}] -$axis_h [expr {$enb_x + 0.4}] $axis_h
+    rect via1 [expr {$pdrop_x - 0.15}] -0.15 [expr {$pdrop_x + 0.15}] 0.15
+    pad_stack [expr {$enb_x - 0.4}] -$axis_h [expr {$enb_x + 0.4}] $axis_h m2
+
+    # buses and their pads
+    set b_x1 [expr {$enb_x + $riser_w / 2.0 + $pad_gap}]
+    set b_x2 [expr {$b_x1 + $pad_w}]
+    set pads [dict create]
+    foreach side {1 -1} a {ap an} b {bp bn} {
+        side_bus $side 0 $outer_x2 $outer $stacked
+        side_bus $side $inner_x1 $b_x2 $inner $stacked
+        foreach port [list $a $b] bus [list $outer $inner] x1 [list 0 $b_x1] {
+            set yc   [expr {([lindex $bus 0] + [lindex $bus 1]) / 2.0}]
+            set half [expr {max([lindex $bus 1] - [lindex $bus 0], 1.5) / 2.0}]
+            set pad  [side_box $side [list $x1 [expr {$yc - $half}] [expr {$x1 + $pad_w}] [expr {$yc + $half}]]]
+            pad_stack {*}$pad $from
+            dict set pads $port $pad
+        }
+    }
+
+    # risers, each with its pad at the north edge
+    foreach port {vdd en enb} xc [list $vdd_x $en_x $enb_x] width [list $vdd_w $riser_w $riser_w] {
+        vstrip m4 $xc $width -$edge $edge
+        dict set pads $port [list [expr {$xc - $width / 2.0}] [expr {$edge - max($width, 1.5)}] \
+            [expr {$xc + $width / 2.0}] $edge]
+    }
+
+    set ring [list $::ring_w -$ring_y [expr {$b_x2 - $::ring_w}] $ring_y]
+    set free [list [expr {$pad_w + $pad_gap}] [expr {$vdd_x - $vdd_w / 2.0 - $pad_gap}]]
+    return [dict create pads $pads ring $ring free $free]
+}
+
+# ----------------------------------------------------------------------------
+# Single devices and Metal4 strips (hb_levelshift, hb_supplyok)
+# ----------------------------------------------------------------------------
+
+# One kit device of the given type with its gate contact below (side -1)
+# or above (side 1). The active area sits inset from the gencell's box:
+# the PMOS generators draw their n-well round it, and the gate contact
+# takes 0.37 um against 0.18 um on the far side.
+proc device {type w l nf side} {
+    set lv [string match sg13_lv_* $type]
+    set pmos [string match *_pmos $type]
+    set contacts [expr {$side < 0 ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    set part [mos $w $l $nf [concat $contacts {viasrc 100 viadrn 100}]]
+    set inset_x [expr {$pmos ? ($lv ? 0.31 : 0.62) : 0.0}]
+    set inset_y [expr {$pmos && !$lv ? 0.62 : ($side < 0 ? 0.37 : 0.18)}]
+    dict set part device $type
+    dict set part width [expr {[dict get $part width] + 2 * $inset_x}]
+    dict set part l $l
+    dict set part side $side
+    dict set part active_inset [list $inset_x $inset_y]
+    return $part
+}
+
+# active area of a placed device
+proc active {bbox part} {
+    lassign [dict get $part active_inset] dx dy
+    set x1 [expr {[lindex $bbox 0] + $dx}]
+    set y1 [expr {[lindex $bbox 1] + $dy}]
+    return [list $x1 $y1 [expr {[lindex $bbox 2] - $dx}] [expr {$y1 + [dict get $part w]}]]
+}
+
+# x of source or drain column k of a placed device
+proc column {bbox part k} {
+    set x1 [lindex [active $bbox $part] 0]
+    return [expr {$x1 + 0.15 + $k * ([dict get $part l] + 0.38)}]
+}
+
+# middle of the active area, where columns and bridges start
+proc active_mid {bbox part} {
+    lassign [active $bbox $part] - y1 - y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Gate contact strip out to a via1 just beyond the device at xc, then
+# Metal2 from there to y
+proc gate_tap {bbox part xc y} {
+    lassign [active $bbox $part] x1 y1 x2 y2
+    set side [dict get $part side]
+    set edge [expr {$side < 0 ? $y1 : $y2}]
+    set near [expr {$edge + $side * 0.14}]
+    set far  [expr {$edge + $side * 0.80}]
+    rect m1 [expr {min($x1 + 0.15, $xc - 0.15)}] [expr {min($near, $far)}] \
+        [expr {max($x2 - 0.15, $xc + 0.15)}] [expr {max($near, $far)}]
+    set via_a [expr {$edge + $side * 0.40}]
+    set via_b [expr {$edge + $side * 0.75}]
+    vstrip via1 $xc 0.3 [expr {min($via_a, $via_b)}] [expr {max($via_a, $via_b)}]
+    set start [expr {$edge + $side * 0.35}]
+    vstrip m2 $xc 0.3 [expr {min($start, $y)}] [expr {max($start, $y)}]
+}
+
+# Metal2 between column ka of device a and column kb of device b, in the
+# active area that both share
+proc bridge {bbox_a part_a ka bbox_b part_b kb} {
+    lassign [active $bbox_a $part_a] - ya1 - ya2
+    lassign [active $bbox_b $part_b] - yb1 - yb2
+    set y1 [expr {max($ya1, $yb1) + 0.1}]
+    set y2 [expr {min($ya2, $yb2) - 0.1}]
+    set xa [column $bbox_a $part_a $ka]
+    set xb [column $bbox_b $part_b $kb]
+    rect m2 [expr {min($xa, $xb) - 0.1}] $y1 [expr {max($xa, $xb) + 0.1}] $y2
+}
+
+# Source column on Metal1 to y on the guard ring. Its Metal2 is widened,
+# as a 0.5 um finger would leave it under the minimum area.
+proc column_to_ring {bbox part k y} {
+    set xc [column $bbox $part $k]
+    lassign [active $bbox $part] - y1 - y2
+    set mid [expr {($y1 + $y2) / 2.0}]
+    vstrip m1 $xc 0.3 [expr {min($mid, $y)}] [expr {max($mid, $y)}]
+    vstrip m2 $xc 0.3 $y1 $y2
+}
+
+# lv n-well tie with one row of contacts along its middle
+proc lv_ntap {x1 y1 x2 y2} {
+    rect nsd $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    set inset [expr {(min($x2 - $x1, $y2 - $y1) - 0.3) / 2.0}]
+    rect nsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+}
+
+# Port on a Metal4 strip from x1 to x2, 1.5 um tall and centred on a
+# Metal3 bus, with via3 all along the bus
+proc strip_port {name bus x1 x2 index} {
+    lassign $bus y1 y2
+    set yc [expr {($y1 + $y2) / 2.0}]
+    rect m4 $x1 [expr {$yc - 0.75}] $x2 [expr {$yc + 0.75}]
+    rect via3 [expr {$x1 + 0.2}] [expr {$y1 + 0.1}] [expr {$x2 - 0.2}] [expr {$y2 - 0.1}]
+    label_port $name m4 $x1 [expr {$yc - 0.75}] $x2 [expr {$yc + 0.75}] $index
+}

@@ -20,10 +20,6 @@ T {matches the p legs} 20 255 0 0 0.2 0.2 {}
 T {matches M1} 240 255 0 0 0.2 0.2 {}
 T {all 19 units: Thevenin equal to the p side} 420 155 0 0 0.2 0.2 {}
 T {all 19 units: match the string above} 420 255 0 0 0.2 0.2 {}
-T {wire loads} 0 450 0 0 0.3 0.3 {}
-T {route from the pad} 20 505 0 0 0.2 0.2 {}
-T {route to the test input switch} 220 505 0 0 0.2 0.2 {}
-T {route to the test input switch} 420 505 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -320 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -280 0 0 {name=p3 lab=tin}
@@ -285,12 +281,3 @@ C {lab_pin.sym} 1760 330 0 0 {name=l170 lab=nb18}
 C {sg13g2_pr/rppd.sym} 1840 300 0 0 {name=R80 w=1u l=38.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1840 270 0 0 {name=l171 lab=nb18}
 C {lab_pin.sym} 1840 330 0 0 {name=l172 lab=fn}
-C {sg13g2_pr/cap_cpara.sym} 0 550 0 0 {name=C1 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 520 0 0 {name=l173 lab=tin}
-C {lab_pin.sym} 0 580 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 550 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 520 0 0 {name=l175 lab=attp}
-C {lab_pin.sym} 200 580 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 550 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 520 0 0 {name=l177 lab=attn}
-C {lab_pin.sym} 400 580 0 0 {name=l178 lab=vss}

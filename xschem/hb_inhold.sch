@@ -13,9 +13,6 @@ T {matches R1, mid sits at vdd/2 like the source} 40 55 0 0 0.2 0.2 {}
 T {hold} 400 -120 0 0 0.3 0.3 {}
 T {unit value: 0.008 dB of gain and 66 pV/rtHz behind 140 ohm} 440 -45 0 0 0.2 0.2 {}
 T {matches R3} 440 55 0 0 0.2 0.2 {}
-T {wire loads} 0 250 0 0 0.3 0.3 {}
-T {route to the stage 1 input} 20 305 0 0 0.2 0.2 {}
-T {route to the stage 1 input} 220 305 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -320 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -280 0 0 {name=p3 lab=ap}
@@ -32,9 +29,3 @@ C {lab_pin.sym} 400 30 0 0 {name=l6 lab=ap}
 C {sg13g2_pr/rppd.sym} 400 100 0 0 {name=R4 w=0.5u l=295u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 0 {name=l7 lab=mid}
 C {lab_pin.sym} 400 130 0 0 {name=l8 lab=an}
-C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 320 0 0 {name=l9 lab=ap}
-C {lab_pin.sym} 0 380 0 0 {name=l10 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 350 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 320 0 0 {name=l11 lab=an}
-C {lab_pin.sym} 200 380 0 0 {name=l12 lab=vss}

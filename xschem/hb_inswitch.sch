@@ -13,11 +13,6 @@ T {helps above mid-rail; kept small for off capacitance} 440 -245 0 0 0.2 0.2 {}
 T {n side} 0 0 0 0 0.3 0.3 {}
 T {matches M1} 40 55 0 0 0.2 0.2 {}
 T {matches M2} 440 55 0 0 0.2 0.2 {}
-T {wire loads} 0 250 0 0 0.3 0.3 {}
-T {gate line along 32 fingers} 20 305 0 0 0.2 0.2 {}
-T {gate line along 8 fingers} 220 305 0 0 0.2 0.2 {}
-T {route to stage 1 input} 420 305 0 0 0.2 0.2 {}
-T {route to stage 1 input} 620 305 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -320 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -280 0 0 {name=p3 lab=ap}
@@ -46,15 +41,3 @@ C {lab_pin.sym} 420 70 0 0 {name=l13 lab=an}
 C {lab_pin.sym} 420 130 0 0 {name=l14 lab=bn}
 C {lab_pin.sym} 380 100 0 1 {name=l15 lab=enb}
 C {lab_pin.sym} 420 100 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 320 0 0 {name=l17 lab=en}
-C {lab_pin.sym} 0 380 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 350 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 320 0 0 {name=l19 lab=enb}
-C {lab_pin.sym} 200 380 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 350 0 0 {name=C3 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 320 0 0 {name=l21 lab=bp}
-C {lab_pin.sym} 400 380 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 350 0 0 {name=C4 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 320 0 0 {name=l23 lab=bn}
-C {lab_pin.sym} 600 380 0 0 {name=l24 lab=vss}

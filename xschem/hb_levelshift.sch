@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {------------------------------------------------------------
-hb_levelshift.sch : 1.2 V to 3.3 V level shifter, forced off without vddd
+hb_levelshift.sch : 1.2 V to 3.3 V level shifter, forced without vddd
 ------------------------------------------------------------} -600 -560 0 0 0.4 0.4 {}
 T {input inverter on vddd} 0 -420 0 0 0.3 0.3 {}
 T {drives two small gates} 40 -395 0 0 0.2 0.2 {}
@@ -23,9 +23,12 @@ T {matches M6} 440 55 0 0 0.2 0.2 {}
 T {matches M7} 440 155 0 0 0.2 0.2 {}
 T {matches M8} 440 255 0 0 0.2 0.2 {}
 T {forced state} 800 -120 0 0 0.3 0.3 {}
-T {holds out low; full gate drive beats the limiter} 840 -45 0 0 0.2 0.2 {}
-T {power-up skew, about 15 fF} 820 105 0 0 0.2 0.2 {}
-T {power-up skew, about 15 fF} 1020 105 0 0 0.2 0.2 {}
+T {rest node xb (out low), or x (out high) when the Tcl variable
+levelshift_on is set, which gives hb_levelshift_on} 800 -95 0 0 0.2 0.2 {}
+T {pulls the rest node low; full gate drive beats the limiter} 840 -45 0 0 0.2 0.2 {}
+T {power-up skew, 13 fF at 0 V} 820 105 0 0 0.2 0.2 {}
+T {MOS gates in place of MIM, to keep Metal5 free for the assembly} 820 220 0 0 0.2 0.2 {}
+T {power-up skew, 16 fF at 0 V} 1020 105 0 0 0.2 0.2 {}
 T {output buffers} 0 420 0 0 0.3 0.3 {}
 T {first stage, small load on the latch} 40 455 0 0 0.2 0.2 {}
 T {half of M14 for balanced edges} 40 555 0 0 0.2 0.2 {}
@@ -35,10 +38,6 @@ T {matches M14} 640 455 0 0 0.2 0.2 {}
 T {matches M15} 640 555 0 0 0.2 0.2 {}
 T {matches M16} 940 455 0 0 0.2 0.2 {}
 T {matches M17} 940 555 0 0 0.2 0.2 {}
-T {wire loads} 0 720 0 0 0.3 0.3 {}
-T {route from the test logic} 20 755 0 0 0.2 0.2 {}
-T {route to the switch gates} 220 755 0 0 0.2 0.2 {}
-T {route to the switch gates} 420 755 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -320 0 0 {name=p2 lab=vddd}
 C {iopin.sym} -600 -280 0 0 {name=p3 lab=vss}
@@ -107,16 +106,20 @@ C {lab_pin.sym} 420 330 0 0 {name=l46 lab=vss}
 C {lab_pin.sym} 380 300 0 1 {name=l47 lab=vddd_ok}
 C {lab_pin.sym} 420 300 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M13 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 0 {name=l49 lab=xb}
+C {lab_pin.sym} 820 -30 0 0 {name=l49 lab="tcleval([if \{[info exists levelshift_on] && $levelshift_on\} \{list x\} \{list xb\}])"}
 C {lab_pin.sym} 820 30 0 0 {name=l50 lab=vss}
 C {lab_pin.sym} 780 0 0 1 {name=l51 lab=okb}
 C {lab_pin.sym} 820 0 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 800 150 0 0 {name=C1 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 120 0 0 {name=l53 lab=xb}
-C {lab_pin.sym} 800 180 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 150 0 0 {name=C2 model=cap_cmim w=3u l=3u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 120 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1000 180 0 0 {name=l56 lab=x}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 150 0 0 {name=M22 l=3u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 120 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 820 180 0 0 {name=l54 lab=vss}
+C {lab_pin.sym} 780 150 0 1 {name=l95 lab="tcleval([if \{[info exists levelshift_on] && $levelshift_on\} \{list x\} \{list xb\}])"}
+C {lab_pin.sym} 820 150 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 150 0 0 {name=M23 l=3u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 0 {name=l55 lab=vdd}
+C {lab_pin.sym} 1020 180 0 0 {name=l56 lab=vdd}
+C {lab_pin.sym} 980 150 0 1 {name=l97 lab="tcleval([if \{[info exists levelshift_on] && $levelshift_on\} \{list xb\} \{list x\}])"}
+C {lab_pin.sym} 1020 150 0 0 {name=l98 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=M14 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l57 lab=vdd}
 C {lab_pin.sym} 20 530 0 0 {name=l58 lab=y}
@@ -157,12 +160,3 @@ C {lab_pin.sym} 920 570 0 0 {name=l85 lab=outb}
 C {lab_pin.sym} 920 630 0 0 {name=l86 lab=vss}
 C {lab_pin.sym} 880 600 0 1 {name=l87 lab=yb}
 C {lab_pin.sym} 920 600 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 770 0 0 {name=l89 lab=in}
-C {lab_pin.sym} 0 830 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 800 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 200 770 0 0 {name=l91 lab=out}
-C {lab_pin.sym} 200 830 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=C5 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 400 770 0 0 {name=l93 lab=outb}
-C {lab_pin.sym} 400 830 0 0 {name=l94 lab=vss}

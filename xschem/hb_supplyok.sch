@@ -10,12 +10,11 @@ hb_supplyok.sch : vddd presence detector in the vdd domain
 T {detector} 0 -120 0 0 0.3 0.3 {}
 T {load near 1 uA, the static current with vddd up} 40 -45 0 0 0.2 0.2 {}
 T {trips near 0.8 V against the load} 40 55 0 0 0.2 0.2 {}
-T {about 75 fF: d follows a vdd ramp, so no glitch} 320 5 0 0 0.2 0.2 {}
+T {72 fF in inversion, so d follows a vdd ramp without a glitch} 320 5 0 0 0.2 0.2 {}
+T {MOS gate in place of MIM, to keep Metal5 free for the assembly} 320 120 0 0 0.2 0.2 {}
 T {output} 600 -120 0 0 0.3 0.3 {}
 T {drives six shifters and the route} 640 -45 0 0 0.2 0.2 {}
 T {holds vddd_ok low while vdd ramps} 640 55 0 0 0.2 0.2 {}
-T {wire loads} 0 250 0 0 0.3 0.3 {}
-T {route to six shifters} 20 305 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -360 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -320 0 0 {name=p2 lab=vddd}
 C {iopin.sym} -600 -280 0 0 {name=p3 lab=vss}
@@ -30,9 +29,11 @@ C {lab_pin.sym} 20 70 0 0 {name=l5 lab=d}
 C {lab_pin.sym} 20 130 0 0 {name=l6 lab=vss}
 C {lab_pin.sym} -20 100 0 1 {name=l7 lab=vddd}
 C {lab_pin.sym} 20 100 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 300 50 0 0 {name=C1 model=cap_cmim w=7u l=7u m=1 spiceprefix=X}
-C {lab_pin.sym} 300 20 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 300 80 0 0 {name=l10 lab=d}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 50 0 0 {name=M5 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 20 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 320 80 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 280 50 0 1 {name=l21 lab=d}
+C {lab_pin.sym} 320 50 0 0 {name=l22 lab=vdd}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=M3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l11 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l12 lab=vddd_ok}
@@ -43,6 +44,3 @@ C {lab_pin.sym} 620 70 0 0 {name=l15 lab=vddd_ok}
 C {lab_pin.sym} 620 130 0 0 {name=l16 lab=vss}
 C {lab_pin.sym} 580 100 0 1 {name=l17 lab=d}
 C {lab_pin.sym} 620 100 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 350 0 0 {name=C2 model=cparasitic C=50f spiceprefix=X}
-C {lab_pin.sym} 0 320 0 0 {name=l19 lab=vddd_ok}
-C {lab_pin.sym} 0 380 0 0 {name=l20 lab=vss}
