@@ -12,16 +12,16 @@ set edge_x     95
 # pin  y (um)
 set pins {
     tclk       85
-    trst_n     82
-    tmode      79
-    tsel[1]    76
-    tsel[0]    73
+    tmode      82
+    tsel[1]    79
+    tsel[0]    76
+    trst_n     73
     tap_en[3]  62
     tap_en[2]  52
     tap_en[1]  42
     tap_en[0]  32
-    in_test    22
-    in_norm    12
+    in_norm    22
+    in_test    12
 }
 
 foreach {pin y} $pins {
