@@ -7,7 +7,8 @@ export PDK      := ihp-sg13g2
 PYTHON          ?= python3
 CORNER          ?= tt_3v3_27c
 CONFIG          := signoff/hogback.toml
-CELL_CONFIGS    := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+MACRO_CONFIG    := signoff/hogback_macro.toml
+CELL_CONFIGS    := $(filter-out $(CONFIG) $(MACRO_CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -126,9 +127,10 @@ flow:
 	$(PYTHON) benches/flow.py
 
 # A run's DRC is on one thread, so the cell configurations run beside the
-# amplifier's on a core each. Their logs go to build/check.
+# amplifier's on a core each and the macro's on two. Their logs go to
+# build/check.
 check: netlist layout test logic
-	status=0; scripts/signoff_all.sh $(if $(CONFIG),-m $(CONFIG)) $(CELL_CONFIGS) || status=1; \
+	status=0; scripts/signoff_all.sh $(if $(CONFIG),-m $(CONFIG)) -d $(MACRO_CONFIG) $(CELL_CONFIGS) || status=1; \
 	echo "---- signoff/pending ----"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------

@@ -3,12 +3,15 @@
 .include ../spice/hogback.spice
 .include harness.spice
 
-.param t_vdd=0.1u t_vddd=15u
+.param t_vdd=0.1u t_vddd=15u t_vddd_rise=2u
 
 * supplies: the ramps serve the transients, which start from zero (uic),
-* and the DC values the closing operating points
+* and the DC values the closing operating points. With every leaf cell
+* extracted, a 1 us rise of vddd stopped the vdd-first run at ss_3v0_m40c
+* on a 2.5e-20 s step as vddd passed 0.43 V, whatever the step limits and
+* tolerances; it runs through with a 2 us rise.
 vdd   vdd  0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
-vddd  vddd 0 dc {vddd} pwl(0 0 {t_vddd} 0 {t_vddd+1u} {vddd})
+vddd  vddd 0 dc {vddd} pwl(0 0 {t_vddd} 0 {t_vddd+t_vddd_rise} {vddd})
 vref  vref 0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
 iref  vref iref dc 50u pwl(0 0 {t_vdd} 0 {t_vdd+1u} 50u)
 
@@ -38,15 +41,18 @@ set num_threads=1
 * trtol 3 (ngspice's default is 7) holds the time step tighter to the
 * truncation error: with the default, the vdd-first run at ss_3v0_m40c
 * stopped on a step of 2.5e-20 s at 15.46 us, as vddd rises through 0.5 V.
+* With every leaf cell extracted the vdd-first run at sf_3v6_m40c stopped
+* the same way at 0.52 us, as vdd rose, with trtol 3 or 1, and ran through
+* with the largest step at 10 ns.
 option method=gear reltol=1e-4 trtol=3
-tran 5n 30u 0 20n uic
+tran 5n 30u 0 10n uic
 let vcm = (v(outp) + v(outn)) / 2
 let vod = v(lp) - v(ln)
 wrdata powerup_vdd_first.dat v(vdd) vcm vod
 alterparam t_vdd=2u
 alterparam t_vddd=0.1u
 reset
-tran 5n 30u 0 20n uic
+tran 5n 30u 0 10n uic
 let vcm = (v(outp) + v(outn)) / 2
 let vod = v(lp) - v(ln)
 wrdata powerup_vddd_first.dat v(vdd) vcm vod

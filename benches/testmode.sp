@@ -84,7 +84,11 @@ set num_threads=1
 ac lin 1 100k 100k
 let normal_gain_db = db(v(lp) - v(ln))
 echo "normal_gain_db = $&normal_gain_db"
-option method=gear reltol=1e-4 trtol=1
+* KLU solves the larger matrix of the extracted macro faster than the
+* default sparse solver (a 1.2 us stretch of this transient took 238 s
+* against 291 s at tt_3v3_27c), with the same test gain to the last digit
+* printed at ss_3v0_m40c and ss_3v0_85c.
+option method=gear reltol=1e-4 trtol=1 klu
 * Steps of at most 20 ns, and a truncation-error tolerance seven times
 * tighter than the default (trtol=1): with longer steps the first steps
 * past a pin's edge failed to converge at one corner or another (Hogback

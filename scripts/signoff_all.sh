@@ -2,31 +2,33 @@
 # ----------------------------------------------------------------------------
 # signoff_all.sh : sign-off configurations run side by side
 # ----------------------------------------------------------------------------
-# Usage: scripts/signoff_all.sh [-m MAIN_CONFIG] [CELL_CONFIG ...], from the
-# project's root.
+# Usage: scripts/signoff_all.sh [-m MAIN_CONFIG] [-d TWO_CORE_CONFIG ...]
+# [CELL_CONFIG ...], from the project's root.
 
 set -u
 
 main=""
-while getopts m: option; do
+doubles=""
+while getopts m:d: option; do
   case $option in
     m) main=$OPTARG ;;
-    *) echo "usage: $0 [-m MAIN_CONFIG] [CELL_CONFIG ...]" >&2; exit 2 ;;
+    d) doubles="$doubles $OPTARG" ;;
+    *) echo "usage: $0 [-m MAIN_CONFIG] [-d TWO_CORE_CONFIG ...] [CELL_CONFIG ...]" >&2; exit 2 ;;
   esac
 done
 shift $((OPTIND - 1))
-if [ -z "$main" ] && [ $# -eq 0 ]; then
+if [ -z "$main" ] && [ -z "$doubles" ] && [ $# -eq 0 ]; then
   echo "$0: no configuration" >&2
   exit 2
 fi
-if [ -n "$(for config in $main "$@"; do basename "$config" .toml; done | sort | uniq -d)" ]; then
+if [ -n "$(for config in $main $doubles "$@"; do basename "$config" .toml; done | sort | uniq -d)" ]; then
   echo "$0: two configurations of the same name" >&2
   exit 2
 fi
 
-# A core for each cell configuration and every core for the main one. The
-# cell runs end within minutes, long before the main one, so the short
-# overlap costs less than a main run held to the cores left over.
+# A core for each cell configuration (two for the macro's) and every core
+# for the main one. The other runs end long before the main one and run at
+# a lower priority, so the main run's long transients are not held back.
 main_cores=$(nproc)
 
 # ----------------------------------------------------------------------------
@@ -39,16 +41,19 @@ declare -A logs
 start() {
   local log
   log=build/check/$(basename "$1" .toml).log
-  echo "signoff run -j $2 $1 > $log"
-  signoff run -j "$2" "$1" > "$log" 2>&1 &
+  echo "$3 signoff run -j $2 $1 > $log"
+  $3 signoff run -j "$2" "$1" > "$log" 2>&1 &
   logs[$!]=$log
 }
 
+for config in $doubles; do
+  start "$config" 2 "nice -n 10"
+done
 for config in "$@"; do
-  start "$config" 1
+  start "$config" 1 "nice -n 10"
 done
 if [ -n "$main" ]; then
-  start "$main" "$main_cores"
+  start "$main" "$main_cores" ""
 fi
 
 # ----------------------------------------------------------------------------
