@@ -364,25 +364,53 @@ cleared by trst_n. Figure 4 shows both orders at tt_3v3_27c.
 8 Layout
 ========
 
-The signal path and its bias are drawn in Magic, one short script a cell on
-shared drawing procedures, and each cell is signed off on its own with DRC
-(the kit's KLayout deck), LVS (Magic and netgen) and one row that its
-capacitance-only extraction can move. The table below gives the figures of
-the `.ci/run` of commit dc2d94f (SIGNOFF PASS for every cell, extracted).
+Every cell is drawn in Magic, one short script a cell on shared drawing
+procedures, and signed off on its own with DRC (the kit's KLayout deck),
+LVS (Magic and netgen) and one row that its capacitance-only extraction
+can move. The macro is assembled from the cells' GDS and the test logic's
+routed GDS by one more script, and signed off as a drawn block of its own.
 
-===========  =========  ================================================  ===================  ============================
-Cell         Area       Row                                               Limit                Worst, extracted
-===========  =========  ================================================  ===================  ============================
-hb_stage1    8501 um2   input-referred stage noise, 1 MHz                 at most 7.0 nV/rtHz  3.64 nV/rtHz, ss_3v0_85c
-hb_stage2    11854 um2  pole driving hb_stage3                            at least 120 MHz     252.7 MHz, ss_3v0_85c
-hb_stage3    4204 um2   bandwidth from stage 2's outputs to the load      at least 60 MHz      65.2 MHz, ss_3v0_85c
-hb_cmfb      15011 um2  common-mode loop phase margin                     at least 60 deg      63.9 deg, ff_3v6_m40c
-hb_bias      35471 um2  start-up of ib1 and ibf from a supply ramp        at most 10 us        2.90 us, ss_3v0_85c
-===========  =========  ================================================  ===================  ============================
+8.1 Cells
+---------
 
-The five cells take 75041 um2 together. The test network, the test logic
-and the assembly of the macro are not drawn yet. Figures 5 to 9 show the
-cells.
+The table below gives each cell's area and row, from the `signoff run` of
+each cell's configuration (extracted, the five locked corners).
+
+================  =========  ================================================  ===================  ==========================
+Cell              Area       Row                                               Limit                Worst, extracted
+================  =========  ================================================  ===================  ==========================
+hb_stage1         8501 um2   input-referred stage noise, 1 MHz                 at most 7.0 nV/rtHz  3.64 nV/rtHz, ss_3v0_85c
+hb_stage2         11854 um2  pole driving hb_stage3                            at least 120 MHz     252.7 MHz, ss_3v0_85c
+hb_stage3         4204 um2   bandwidth from stage 2's outputs to the load      at least 60 MHz      65.2 MHz, ss_3v0_85c
+hb_cmfb           15011 um2  common-mode loop phase margin                     at least 60 deg      63.9 deg, ff_3v6_m40c
+hb_bias           35471 um2  start-up of ib1 and ibf from a supply ramp        at most 10 us        2.90 us, ss_3v0_85c
+hb_inswitch       1635 um2   common-mode step on stage 1's input as it opens   at most 200 mV       27.9 mV, ss_3v0_m40c
+hb_tap            360 um2    off capacitance on a stage output                 at most 5 fF         3.99 fF, ss_3v0_85c
+hb_atten          9823 um2   settling within 40 uV after its enable            at most 0.5 us       0.162 us, ss_3v0_85c
+hb_levelshift     937 um2    delay into the input switch's gates               at most 50 ns        21.1 ns, ss_3v0_85c
+hb_levelshift_on  937 um2    delay into the input switch's gates               at most 50 ns        21.7 ns, ss_3v0_85c
+hb_supplyok       872 um2    vddd falling to vddd_ok below vdd/2               at most 600 ns       524.5 ns, ss_3v0_85c
+hb_pulldown       560 um2    released trst_n pulled below 0.2 V                at most 500 ns       10.7 ns, ss_3v0_85c
+hb_inhold         2018 um2   step left on stage 1's input after the break      at most 200 mV       42.8 mV, sf_3v6_m40c
+================  =========  ================================================  ===================  ==========================
+
+The limits of the test network's rows come from its use. The common-mode
+step moves stage 1's tail node one for one, and 200 mV keeps the tail
+saturated (0.24 V of margin at ss_3v0_85c). 5 fF a stage node is the
+plan's budget for an off tap. The attenuator must settle to a tenth of the
+test gain's 0.3 dB on a 12.5 mV reading long before tap 0 is read. A
+shifter must switch within one tclk period at 20 MHz, so that the break
+cycle opens the old switch before the new one closes. The detector must
+force the shifters before vddd falls to about 0.4 V, below which the
+logic's outputs are no longer valid, and reset must hold before the
+detector hands the shifters to the logic.
+
+The two level shifters are one schematic and one script, netlisted and
+drawn twice with the forced state set by a variable. Their skew capacitors
+and the detector's delay capacitor are MOS gates, because MIM capacitors
+take Metal5 and TopMetal1, which every cell leaves to the assembly. Every
+new cell's port is a Metal4 pad on its edge (or a Metal4 strip across it)
+for a via from Metal5. Figures 5 to 17 show the cells.
 
 .. figure:: hb_stage1_layout.png
 
@@ -403,3 +431,95 @@ cells.
 .. figure:: hb_bias_layout.png
 
    Figure 9. hb_bias.
+
+.. figure:: hb_inswitch_layout.png
+
+   Figure 10. hb_inswitch.
+
+.. figure:: hb_tap_layout.png
+
+   Figure 11. hb_tap.
+
+.. figure:: hb_atten_layout.png
+
+   Figure 12. hb_atten.
+
+.. figure:: hb_levelshift_layout.png
+
+   Figure 13. hb_levelshift.
+
+.. figure:: hb_levelshift_on_layout.png
+
+   Figure 14. hb_levelshift_on.
+
+.. figure:: hb_supplyok_layout.png
+
+   Figure 15. hb_supplyok.
+
+.. figure:: hb_pulldown_layout.png
+
+   Figure 16. hb_pulldown.
+
+.. figure:: hb_inhold_layout.png
+
+   Figure 17. hb_inhold.
+
+8.2 Macro
+---------
+
+The macro is 385 um by 484 um, 0.186 mm2, against the plan's budget of
+0.15 mm2: it is 24% over. Its cells take 0.108 mm2 (hb_bias alone 0.035
+mm2, with its bandgap generator, and the test logic's flow die 0.009
+mm2), so the rings, channels and the empty area east of the level
+shifters take the rest. The signal flows west to east on one axis, about
+which each stage (turned by 90 degrees) and each differential pair of
+wires lies mirrored. hb_bias and hb_cmfb lie south of the stages, the
+attenuator and the test input switch south-west, the normal input switch
+and the hold west, the taps and the test bus north of the stages, and the
+digital island (test logic, the six level shifters, the supply detector
+and the pull-down) north-west above the bus. Figure 18 shows the macro.
+
+.. figure:: hogback_layout.png
+
+   Figure 18. The hogback macro, 385 um by 484 um.
+
+Each inter-cell wire is drawn from one table of explicit wires on Metal5
+and TopMetal1 and enters a cell through a via stack at a point of its
+port's own wiring. The assembly script sums each route's resistance from
+its drawn width and length and the kit's sheet resistance, and stops when
+one is over its budget: 2 ohm a side from the input pins through the
+normal input switch to stage 1 (1.53 ohm on inp, 1.27 ohm on inn), 20 ohm
+on every other route (19.7 ohm at most, on the test switch's enable). vdd
+is on TopMetal1 and vss on TopMetal2, each a ring inside the edge with
+straps to the cells. TopMetal2 vss shields lie over the enables, between
+the bus and the signal path and between the bus and the island. The test
+logic's pins are fixed on its east edge, facing the shifters, and the
+assembly reads their centres from the flow's DEF. A LEF abstract
+(build/layout/hogback.lef) is written beside the GDS.
+
+The pins are listed below, with the centre of each pin shape in um from
+the macro's lower left corner.
+
+======  =====  ==========  ================
+Pin     Edge   Layer       Centre (um)
+======  =====  ==========  ================
+vdd     west   TopMetal1   0.5, 103.0
+vddd    north  Metal5      16.76, 483.0
+vss     west   TopMetal2   0.5, 123.0
+inp     west   TopMetal1   1.0, 265.67
+inn     west   TopMetal1   1.0, 226.33
+outp    east   Metal5      384.0, 246.6
+outn    east   Metal5      384.0, 248.2
+iref    south  Metal5      95.07, 1.0
+tin     west   Metal5      1.0, 15.07
+busp    north  Metal5      374.0, 483.0
+busn    north  Metal5      370.0, 483.0
+tclk    north  Metal5      110.0, 483.0
+trst_n  north  Metal5      116.0, 483.0
+tmode   north  Metal5      111.5, 483.0
+tsel1   north  Metal5      113.0, 483.0
+tsel0   north  Metal5      114.5, 483.0
+======  =====  ==========  ================
+
+vdd and vss reach the rings only through their pins. The rest of the
+macro's metal is one obstruction in the LEF.

@@ -337,8 +337,8 @@ the generator alone on the kit and reported the findings below.
 ================================
 
 One reviewer read the specification and the plan for the drawn macro and
-worked its cases by hand. The findings below stay open where the macro is
-not yet assembled.
+worked its cases by hand. The macro is now assembled, and each finding is
+closed below with the run that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -370,25 +370,38 @@ not yet assembled.
    * - M3
      - make check ran configurations one after another.
      - medium
-     - Cell configurations run side by side beside signoff/hogback.toml.
-     - The CI time of the clean-clone run.
+     - Cell configurations run side by side beside signoff/hogback.toml,
+       each on one core, the macro's on two, all at a lower priority than
+       the whole amplifier's run.
+     - The CI time of the clean-clone run (README, Results).
    * - M4
      - DC leaf rows cannot move with a capacitance-only extraction, and
        input wire resistance is not extracted.
      - medium
-     - Open: each drawn cell's row is a figure capacitance can move, and
-       the assembly script is not written yet.
-     - Leaf rows as cells are drawn, the assembly's own stop.
+     - Every leaf's row is a delay, settling time, injected step, off
+       capacitance, pole, margin or noise that its extraction moves. The
+       assembly script sums each route's resistance from its drawn size
+       and stops on one over budget: 1.53 and 1.27 ohm on the input routes
+       against 2 ohm, at most 19.7 ohm elsewhere against 20 ohm.
+     - The thirteen leaf configurations (SIGNOFF PASS each) and the
+       assembly's own stop, run at every make layout.
    * - M5
      - The flow places the logic's pins itself.
      - medium
-     - Open, with the macro's assembly.
-     - Macro lvs after a logic change.
+     - The flow fixes the pins with place_pin on the block's east edge,
+       facing the level shifters, and the assembly reads their centres
+       from 6_final.def and stops unless it finds all eleven.
+     - The flow was run three times with other die sizes and pin orders
+       while the macro was built; each time the assembly took the pins
+       from the DEF, and the last macro's lvs matched.
    * - M6
      - Tap enables crossed the signal path with the logic south.
      - low
-     - Open, with the macro's floorplan.
-     - Macro layout.
+     - The digital island is north-west above the test bus. The tap
+       enables run east in a channel between the bus and the island under
+       a TopMetal2 vss shield, and the input switches' enables run down
+       the west edge and beside the normal input switch, off the stages.
+     - The macro's layout (doc/hogback_layout.png) and its lvs.
    * - M7
      - hb_stage1.limits.toml stayed locked while the corner file changed.
      - low
@@ -403,8 +416,7 @@ The drawn signal path was read as built and its headroom and gain benches
 were run over 30 mismatch samples at the narrowest crossed corners. One
 reviewer then broke the first repair of stage 3's level in three places
 (R1 to R3 of that review, named S1 to S3 here to keep them apart from the
-first table). Every finding below is closed but L5, which waits for the
-macro's assembly. The repair is described in the design failures record,
+first table). Every finding below is closed. The repair is described in the design failures record,
 sections 16 and 17; a second reviewer's findings on it are in section 7.
 The 30-sample runs below use seed 11, which no row uses (signoff sim,
 every drawn cell extracted, commit 6b5392e).
@@ -474,7 +486,11 @@ every drawn cell extracted, commit 6b5392e).
      - low
      - The datasheet states the budget: about 165 fF more on each of outp
        and outn takes the worst corner (ss_3v0_85c, 48.1 MHz) to 45 MHz.
-     - The macro's bandwidth row, with the macro's assembly. Open.
+     - The macro's bandwidth row, macro_bandwidth of
+       signoff/hogback_macro.toml, with the whole macro extracted: 46.8 MHz
+       at ss_3v0_85c against 45 MHz, where the leaves alone give 48.0 MHz
+       (signoff run of both configurations on the tree of commit 396f136).
+       Closed.
    * - S1
      - A constant-gm current in stage 3 spreads 1.5 to 2.7 times over the
        corners against a window of about 0.1 V between the switch overdrive

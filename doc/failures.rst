@@ -414,3 +414,96 @@ configuration's noopiter, which sends every operating point straight to
 gmin stepping, also skipped the plain Newton iteration that the powerup
 bench's uic transients need at their first time point; there every run
 stopped at once. The powerup deck sets noopiter=0 for itself.
+
+19 Tap off capacitance over its budget
+======================================
+
+The first drawing of hb_tap put the en and enb risers west of the
+devices, so the a side's bus ran the whole cell under them. Extracted, the
+a side carried 3.2 fF of wiring and about 5.7 fF in all, over the 5 fF
+budget of a stage output. Fix: the risers moved east of the well tie, so
+the a buses end at the devices, and the columns stayed on Metal1. The row
+reads 3.99 fF at worst (signoff run of signoff/hb_tap.toml, extracted).
+A vss pad on the south side only also gave an 0.23 fF more than ap; a twin
+pad on the north ring evens them.
+
+20 Level shifter slowed by its own wiring
+=========================================
+
+In the first layout of hb_levelshift the x and xb branches ran as
+neighbouring full-width buses and coupled 6.3 fF, so the extracted delay
+was 17.8 ns at tt_3v3_27c against 11.6 ns on the schematic. Fix: each bus
+runs only between its own end connections, beside nets that are quiet or
+move the same way. The coupling fell to 0.7 fF and the delay to 13.7 ns
+(signoff sim, levelshift_delay, extracted). The skew capacitors of both
+shifters and the detector's delay capacitor were MIM, which takes Metal5
+and TopMetal1 from the assembly; they are now MOS gates of about the same
+value (3/3 um NMOS and PMOS, 4/4 um PMOS), and the forced state still
+holds with vddd absent at every locked corner.
+
+21 Attenuator footers cut from their enable
+===========================================
+
+The first hb_atten gave an LVS mismatch with the three footer gates on a
+net of their own. The shared mirror_row procedure ends its gate bus 0.15 um
+inside the last device, and the extension to the enable pad began at the
+device's edge. Fix: the extension starts 0.5 um inside the bus.
+
+22 Top-level vias lost in the macro's GDS
+=========================================
+
+The first macro extraction found the vdd of hb_bias, hb_cmfb and the level
+shifters cut from the rings, though Magic's database held every via stack
+(checked with select area and what). Magic's hierarchical GDS output had
+left out the cuts of some top-level vias that lie over the read-only cells,
+and only those over a few cells survived. Fix: layout/hogback.tcl turns the
+hierarchical output off (cif *hier write disable) before gds write, and
+every via is written.
+
+23 Supply ring drawn 0.8 um wide
+================================
+
+The macro's ring width was kept in a variable named ring_w, which the
+shared drawing procedures set again to 0.8 um for the cells' guard rings.
+The rings came out 0.8 um wide and missed the supply stubs that end 1.5 um
+inside the edge, so several cells' vdd stayed open in LVS. Fix: the
+macro's own name, supply_ring.
+
+24 Enable wires shorted at their corners
+========================================
+
+After the first fixes the macro's LVS still found en_test and enb_test as
+one net, and the test bus's busn topvias on the enable tracks. A wide wire
+ends in a square half its width beyond the corner point, and the 2 um
+vertical of enb_test reached the track of en_test that crosses above it.
+The bus's topvia pads, 1.8 um of Metal5, also sat on the lowest enable
+track. Fix: the enable tracks moved 0.4 um apart at the west corner and
+above the bus's topvias, which moved down with the bus lines. The macro's
+LVS then matched (signoff extract).
+
+25 TopMetal1 enclosure of the top vias
+======================================
+
+The macro's first DRC gave 196 TV1.d errors. Magic places each TopVia1 cut
+about 0.27 um inside the via's area, and the kit wants 0.42 um of
+TopMetal1 around it. Fix: every top via gets a TopMetal1 pad 0.2 um larger
+all round. Two vss straps 0.17 um apart on TopMetal2 (TM2.b) became one,
+and the shield between the taps and the signal path moved 0.5 um from the
+taps' vss strap (TM2.bR, 5 um between wide lines). The next DRC was clean.
+
+26 Power-up transient stopped again with every leaf extracted
+=============================================================
+
+With all thirteen leaf cells extracted and the routed test logic, the
+powerup bench stopped on a 2.5e-20 s step at two corners: at sf_3v6_m40c
+at 0.52 us of the vdd-first run, as vdd rose through 1.5 V, and at
+ss_3v0_m40c at 15.43 us, as vddd rose through 0.43 V (whole run of
+signoff/hogback.toml on the tree of commit c3895b7). With the eight new
+cells from their schematics both runs went through. A largest step of
+10 ns in place of 20 ns cured sf_3v6_m40c but not ss_3v0_m40c. At
+ss_3v0_m40c a tighter truncation tolerance (trtol 1), KLU, a smaller gmin
+with a tighter abstol, and a 0.1 fF shunt capacitor on every node all
+stopped at the same point, and reltol 1e-3 went through there but stopped
+at sf_3v6_m40c at 15.34 us. Fix: the largest step is 10 ns and vddd rises
+in 2 us in place of 1 us in both orders. Both orders then settled at the
+five locked corners (signoff sim, powerup, 0.100 to 0.114 us).

@@ -130,16 +130,19 @@ time (20 seeds each), are stage 3 (0.76 mV), stage 1's loads (0.55 mV) and
 stage 1's pair (0.51 mV), then stage 2 (0.37 mV) and stage 1's degeneration
 (0.16 mV).
 
-## Drawn cells
+## Layout
 
-The signal path and its bias are drawn in Magic, each cell by its own
-script in layout/ with the kit's device generators, on the procedures of
-layout/draw.tcl. The device sizes are the variables at the top of each
-script and must be kept equal to the schematic. Each cell has a substrate
-ring to vss and every port labelled on metal. Magic writes rppd and rhigh
-without EXTBlock (111/0), which the kit's decks need to see a resistor, and
-rhigh without the nSD (7/0) that tells it from rppd, so layout/extblock.py
-adds both to the GDS. A PNG of each cell is in doc/.
+Every leaf cell is drawn in Magic, each by its own script in layout/ with
+the kit's device generators, on the procedures of layout/draw.tcl. The
+device sizes are the variables at the top of each script and must be kept
+equal to the schematic. Each cell has a substrate ring to vss and every
+port labelled on metal. Magic writes rppd and rhigh without EXTBlock
+(111/0), which the kit's decks need to see a resistor, and rhigh without
+the nSD (7/0) that tells it from rppd, so layout/extblock.py adds both to
+the GDS of every cell that holds a poly resistor. The two level shifters
+are one schematic and one script, netlisted and drawn twice with the
+forced state set by a variable (the Makefile passes it). A PNG of each cell
+and of the macro is in doc/.
 
 The matching of each cell is given below.
 
@@ -150,40 +153,48 @@ The matching of each cell is given below.
 | hb_stage3 | pair as hb_stage1, with its units 1 um apart to cut the coupling of facing drains; tails in one row M3 M4 M5 M6 M4 M3, M7, then mirrored, so every tail has its centroid at the middle; loads A B B A between dummies; degeneration R3 (rppd), R8 (rhigh), R9 (rppd) in series between dummies, 1.5 um apart |
 | hb_cmfb | sense resistors four strips in series each, A B B A A B B A between dummies; bypass capacitors side by side; error pair, NMOS mirror and tails in halves A B B A; reference diode M1, shift copy M3 and tail bias M4 of one 2 um unit at one L (8, 4 and 4 units) |
 | hb_bias | core M11 and M12 as 40 two-finger units, B B A B B eight times between dummies; reference and its copies in one row with dummies, cascodes in the same order, each in its own well; R2 and R3 six strips each, interleaved; pnpMPA diodes in a 3 x 3 array with Q1 in the middle; OTA pair and mirror A B B A |
+| hb_inswitch, hb_tap | the n side an exact mirror of the p side; enables and vdd on full-height risers that both halves share |
+| hb_atten | one row of strips with a dummy at each end, the two dividers interleaved leg by leg |
+| hb_levelshift, hb_levelshift_on, hb_supplyok, hb_inhold, hb_pulldown | the two sides mirrored; long resistors as series strips |
 
 Each cell is signed off by its own configuration, signoff/CELL.toml of
 kind analog, which includes the locked corner file signoff/drawn.limits.toml
-and holds one row that the cell's capacitance-only extraction can move. The
-limits come from the budgets of the drawn macro. With stage 1's pole near
-155 MHz, a stage 2 pole of 120 MHz and a stage 3 bandwidth of 60 MHz keep
-the cascade near 46 MHz, against the 45 MHz that the drawn macro must keep.
-The rest of the chain is budgeted at 3.8 nV/rtHz at the slow hot corner,
-which leaves 7.0 nV/rtHz of the specification's 8 nV/rtHz for the input
-stage. The table below gives the figures of the `.ci/run` named under
-Results, extracted with capacitance only. Every cell gave SIGNOFF PASS with zero DRC errors (the kit's KLayout deck) and an
-LVS match (Magic and netgen).
+and holds one row that the cell's capacitance-only extraction can move
+(the datasheet, section 8.1, gives each row, its limit and its reason).
+signoff/hogback.toml simulates every locked row with all thirteen leaf
+cells extracted.
 
-| Cell | Area | Row | Limit | Worst, extracted | at | tt_3v3_27c |
-|---|---|---|---|---|---|---|
-| hb_stage1 | 8501 um2 | input-referred noise at 1 MHz, hb_bias and hb_stage2 around it | at most 7.0 nV/rtHz | 3.64 nV/rtHz | ss_3v0_85c | 3.12 nV/rtHz |
-| hb_stage2 | 11854 um2 | pole driving hb_stage3, from hb_stage1's outputs | at least 120 MHz | 252.7 MHz | ss_3v0_85c | 285.9 MHz |
-| hb_stage3 | 4204 um2 | bandwidth from stage 2's outputs to the switch quad | at least 60 MHz | 65.2 MHz | ss_3v0_85c | 74.2 MHz |
-| hb_cmfb | 15011 um2 | common-mode loop phase margin with hb_stage3 and the quad | at least 60 deg | 63.9 deg | ff_3v6_m40c | 68.2 deg |
-| hb_bias | 35471 um2 | start-up of ib1 and ibf from a 1 us ramp of vdd and iref | at most 10 us | 2.90 us | ss_3v0_85c | 2.29 us |
+The macro is assembled by layout/hogback.tcl from the cells' GDS and the
+test logic's routed GDS, which it reads as they stand. The placement of
+every instance is a table of coordinates at the top of the script, and
+every inter-cell wire is a line of one table of explicit wires on Metal5
+and TopMetal1, each entering its cell through a via stack at a point of
+the port's own wiring. The script sums the resistance of each route from
+its drawn size and the kit's sheet resistance (read from the kit's
+technology LEF) and stops on one over its budget: 2 ohm a side from the
+input pins through the normal input switch to stage 1, 20 ohm for every
+other route. vdd is on TopMetal1 and vss on TopMetal2, each in a ring
+inside the edge, and TopMetal2 vss shields cover the enables and separate
+the test bus from the island and from the signal path. The script labels
+every pin on metal at the edge and writes build/layout/hogback.gds and the
+LEF abstract build/layout/hogback.lef. The test logic's pins are fixed by
+the flow on the block's east edge (syn/flow_pins.tcl), and the assembly
+reads their centres from the flow's DEF.
 
-signoff/hogback.toml simulates all five drawn cells extracted in every
-whole-amplifier row. hb_bias was first simulated from its schematic, because
-with its extracted netlist some operating points fell back to ngspice's
-transient solution. The design failures record, section 15, gives the
-cause and its fix. The planted layout fault mirror_diode_drain of
-signoff/hb_stage1.toml lands the drain of the mirror diode M4 on the tail
-bus, and LVS catches it.
+signoff/hogback_macro.toml signs the macro off as one drawn block: DRC,
+LVS of the whole macro against spice/hogback.spice over the leaves'
+netlists and the routed logic, the LEF against the layout, and gain,
+bandwidth (at least 45 MHz) and noise with the whole macro extracted,
+inter-cell wiring included. Its planted fault output_swap crosses outp and
+outn between hb_stage3 and the east pins, and lvs catches it. The
+datasheet, section 8.2, gives the floorplan, the area against the plan's
+0.15 mm2 (the macro is 0.186 mm2) and the pin positions.
 
 ## Use
 
     make            # netlists, then the whole amplifier at tt_3v3_27c
-    make layout     # every cell with a layout script, in build/layout/
-    make plot       # doc/CELL_layout.png of every drawn cell
+    make layout     # every cell with a layout script and the macro, in build/layout/
+    make plot       # doc/CELL_layout.png of every drawn cell and the macro
     make flow       # hb_testctrl through the stock OpenROAD flow
     make plots      # datasheet plots from the last whole signoff run
     make crossed    # every bench at the crossed corners, about 40 min
@@ -191,10 +202,12 @@ bus, and LVS catches it.
 
 `make` prints gain, bandwidth, noise and supply current at the typical corner
 (`CORNER=ss_3v0_85c make` for another locked corner). `make check` netlists
-every cell, draws every cell that has a layout script, synthesises the test
-logic, runs the Python tests and the logic bench, then runs `signoff run`
-whole on every configuration in signoff/ (scripts/signoff_all.sh). Each
-drawn cell's configuration runs on one core, side by side with
+every cell, takes the test logic through the stock OpenROAD flow and writes
+its routed netlist to SPICE (scripts/verilog_to_spice.py), draws every cell
+and the macro, runs the Python tests and the logic bench, then runs
+`signoff run` whole on every configuration in signoff/
+(scripts/signoff_all.sh). Each leaf cell's configuration runs on one core
+and the macro's on two, at a lower priority, side by side with
 signoff/hogback.toml on every core of `nproc`. Each run writes its output to
 build/check/NAME.log, which is printed when the run ends. The target then
 prints every verdict and signoff/pending, and fails when a configuration
@@ -206,10 +219,10 @@ ends in SIGNOFF FAIL or its run exits non-zero.
 |---|---|
 | ngspice 45 with the IHP SG13G2 kit in $PDK_ROOT/ihp-sg13g2 | every simulation |
 | xschem | leaf-cell schematics and their netlists |
-| Magic | layout of the drawn cells with the kit's device generators |
+| Magic | layout of the cells with the kit's device generators, and the macro's assembly and LEF |
 | KLayout (Python module) | EXTBlock on the GDS, layout plot |
-| Yosys, Icarus Verilog | synthesis and bench of the test logic |
-| OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME | place and route of the test logic at the slow and fast corners |
+| Yosys (inside the flow), Icarus Verilog | synthesis and bench of the test logic |
+| OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME | place and route of the test logic at the slow and fast corners; its routed netlist is what the decks simulate and the macro's LVS compares |
 | Python 3 with numpy, scipy and pytest | allocation, characterisation, model, test procedure, measurements |
 | matplotlib | datasheet plots |
 | signoff | the project's sign-off command |
@@ -225,8 +238,8 @@ is printed at the end of `make check`.
 |---|---|
 | xschem/ | leaf cells, one schematic each |
 | spice/ | hogback.spice, the hand-written top level |
-| layout/ | Magic script of each drawn cell, their shared drawing procedures, GDS fix-up |
-| rtl/, tb/, syn/ | test logic, its bench, its synthesis script and its flow script |
+| layout/ | Magic script of each cell, their shared drawing procedures, GDS fix-up, the macro's assembly |
+| rtl/, tb/, syn/ | test logic, its bench, its flow settings and scripts (pins, tracks, fill, slack) |
 | benches/ | ngspice testbenches, block benches and bench scripts |
 | hogback/ | allocation program, characterisation, model, test procedure, measurements |
 | scripts/ | mapped Verilog to SPICE, layout and datasheet plots |
