@@ -18,7 +18,10 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 mkdir -p "$work/home/runtime"
 chmod 700 "$work/home/runtime"
 
-# Every result stays under $work, and two threads are used at most.
+# Every result stays under $work, and two threads are used at most. The
+# flow's make must not join the job server of a parallel make above it,
+# whose jobs break the order of its steps.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 HOME=$work/home XDG_RUNTIME_DIR=$work/home/runtime make -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/syn/flow.mk" \
     WORK_HOME="$work" \
