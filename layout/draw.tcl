@@ -893,9 +893,41 @@ proc gate_halves {nmos pmos inner_w outer_w stacked vias} {
     return [dict create pads $pads ring $ring free $free]
 }
 
+# Guard ring and ports of a gate_halves cell. The vss pad on the south side
+# has a twin on the north side, so that both halves see the same metal.
+proc gate_ring_ports {gate} {
+    set pads [dict get $gate pads]
+    lassign [dict get $gate ring] ring_x1 ring_y1 ring_x2 ring_y2
+    guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $::ring_w
+
+    set vss_x [expr {([lindex [dict get $gate free] 0] + [lindex [dict get $gate free] 1]) / 2.0}]
+    set vss_y [expr {$ring_y2 + $::ring_w / 2.0}]
+    foreach side {1 -1} {
+        set pad [side_box $side [list [expr {$vss_x - 1.5}] [expr {$vss_y - 1.5}] [expr {$vss_x + 1.5}] [expr {$vss_y + 1.5}]]]
+        pad_stack {*}$pad m1
+    }
+    dict set pads vss $pad
+
+    foreach port {vdd vss ap an bp bn en enb} index {1 2 3 4 5 6 7 8} {
+        label_port $port m4 {*}[dict get $pads $port] $index
+    }
+}
+
 # ----------------------------------------------------------------------------
 # Single devices and Metal4 strips (hb_levelshift, hb_supplyok)
 # ----------------------------------------------------------------------------
+
+# One part of the global array part placed with its box's lower left corner
+# at x y, its box kept in the global array box
+proc put {name x y} {
+    global part box
+    set box($name) [dict get [place_from $x $y 0 [list $name $part($name)]] $name]
+}
+
+proc part_width {name} {
+    global part
+    return [dict get $part($name) width]
+}
 
 # One kit device of the given type with its gate contact below (side -1)
 # or above (side 1). The active area sits inset from the gencell's box:

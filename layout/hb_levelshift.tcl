@@ -96,17 +96,6 @@ set part(m21) $part(m17)
 set part(m22) [device sg13_hv_nmos $skew_w $skew_l 1 1]
 set part(m23) [device sg13_hv_pmos $skew_w $skew_l 1 -1]
 
-# place one part with its box's lower left corner at x y
-proc put {name x y} {
-    global part box
-    set box($name) [dict get [place_from $x $y 0 [list $name $part($name)]] $name]
-}
-
-proc part_width {name} {
-    global part
-    return [dict get $part($name) width]
-}
-
 # Via2 onto the bus of a net in a channel at xc. Each bus is drawn at the
 # end from its westmost to its eastmost landing, so that x and xb carry
 # no more wire than they need.

@@ -35,16 +35,6 @@ set part(m3) [device sg13_hv_pmos $out_p_w $out_p_l 1 -1]
 set part(m4) [device sg13_hv_nmos $out_n_w $out_n_l 1 1]
 set part(m5) [device sg13_hv_pmos $hold_w $hold_l 1 -1]
 
-proc put {name x y} {
-    global part box
-    set box($name) [dict get [place_from $x $y 0 [list $name $part($name)]] $name]
-}
-
-proc part_width {name} {
-    global part
-    return [dict get $part($name) width]
-}
-
 # ----------------------------------------------------------------------------
 # NMOS
 # ----------------------------------------------------------------------------

@@ -42,32 +42,12 @@ load hb_tap -silent
 
 set gate [gate_halves [list $nmos_finger $nmos_l $nmos_fingers] [list $pmos_finger $pmos_l $pmos_fingers] \
     $bus_b_w $bus_a_w 0 0]
-set pads [dict get $gate pads]
-lassign [dict get $gate ring] ring_x1 ring_y1 ring_x2 ring_y2
 
 # ----------------------------------------------------------------------------
-# Guard ring
+# Guard ring and ports
 # ----------------------------------------------------------------------------
 
-guard_ring $ring_x1 $ring_y1 $ring_x2 $ring_y2 $ring_w
-
-# The vss pad on the south side has a twin on the north side, so that both
-# halves see the same metal.
-set vss_x [expr {([lindex [dict get $gate free] 0] + [lindex [dict get $gate free] 1]) / 2.0}]
-set vss_y [expr {$ring_y2 + $ring_w / 2.0}]
-foreach side {1 -1} {
-    set pad [side_box $side [list [expr {$vss_x - 1.5}] [expr {$vss_y - 1.5}] [expr {$vss_x + 1.5}] [expr {$vss_y + 1.5}]]]
-    pad_stack {*}$pad m1
-}
-dict set pads vss $pad
-
-# ----------------------------------------------------------------------------
-# Ports
-# ----------------------------------------------------------------------------
-
-foreach port {vdd vss ap an bp bn en enb} index {1 2 3 4 5 6 7 8} {
-    label_port $port m4 {*}[dict get $pads $port] $index
-}
+gate_ring_ports $gate
 
 # ----------------------------------------------------------------------------
 # Output
