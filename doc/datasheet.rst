@@ -100,7 +100,8 @@ tt_3v3_27c_bcs   tt       bcs       3.3 V  1.2 V   27 C    typical devices, low-
 ============================
 
 The table below gives the rows of the specification from the whole run
-(SIGNOFF PASS, every row met, in the `.ci/run` of commit dc2d94f). The
+(SIGNOFF PASS, every row met, in the `.ci/run` of commit fb0262c, all
+thirteen leaf cells extracted). The
 mismatch rows draw 8 fixed seeds a corner, and the offset 30. The IM3 rows
 hold 0.8 V p-p of composite differential output, 0.4 V p-p a tone.
 
@@ -109,13 +110,13 @@ Parameter                               Limit                Typical            
 ======================================  ===================  ==================  ====================  ==================
 Gain, source to load, 1 MHz             22.5 to 24.5 dB      23.60 dB            23.29 to 23.85 dB     ss_3v0_85c, ff
 Gain over mismatch, 40 samples          22.5 to 24.5 dB      sigma 0.079 dB      23.16 to 23.95 dB     ss_3v0_85c, ff
--3 dB bandwidth                         at least 30 MHz      54.1 MHz            48.1 MHz              ss_3v0_85c
+-3 dB bandwidth                         at least 30 MHz      54.0 MHz            48.0 MHz              ss_3v0_85c
 Input noise density, 1 MHz              at most 8 nV/rtHz    3.96 nV/rtHz        4.66 nV/rtHz          ss_3v0_85c
 IM3, 4.9 and 5.1 MHz, 0.8 V p-p         at most -45 dBc      -54.3 dBc           -51.5 dBc             ss_3v0_m40c
 Gain in transient, 0.8 V p-p            22.5 to 24.5 dB      23.50 dB            23.20 to 23.74 dB     ss_3v0_85c, ff
 Common-mode loop phase margin           at least 55 deg      68.1 deg            63.9 deg              ff_3v6_m40c
 Supply current, reference excluded      at most 5 mA         4.46 mA             (typical only)
-Power-up settling, both orders          at most 10 us        0.10 us             0.11 us               ss_3v0_85c
+Power-up settling, both orders          at most 10 us        0.100 us            0.114 us              ss_3v0_85c
 Test-mode gain error                    at most 0.3 dB       0.010 dB            0.015 dB              ss_3v0_m40c
 Offset sigma (stretch)                  at most 1.5 mV       0.99 mV             (typical only)
 ======================================  ===================  ==================  ====================  ==================
@@ -130,8 +131,8 @@ Parameter                               Limit                Typical            
 ======================================  ===================  ==================  ====================  ==================
 Pair Vds - Vdsat, any stage             at least 0.1 V       0.289 V             0.258 V (stage 3)     ss_3v0_85c
 Tail Vds - Vdsat, any stage             at least 0.1 V       0.414 V             0.229 V (stage 1)     ss_3v0_85c
-Stage 3 pair, over mismatch             at least 0.15 V      sigma 22.4 mV       0.219 V               ss_3v0_m40c
-Stage 3 tails, over mismatch            at least 0.15 V      sigma 13.4 mV       0.235 V               ss_3v0_85c
+Stage 3 pair, over mismatch             at least 0.15 V      sigma 21.4 mV       0.218 V               ss_3v0_m40c
+Stage 3 tails, over mismatch            at least 0.15 V      sigma 13.6 mV       0.235 V               ss_3v0_85c
 hb_bias cascodes M8 and M10             at least 0.1 V       0.595 V             0.203 V               ss_3v0_85c
 Load switch overdrive at the crest      at least 0.15 V      0.385 V             0.346 V               ff_3v6_m40c
 Level drop, vdd to stage 3's input      1.204 to 1.471 V     1.337 V             1.310 to 1.344 V      ss_3v0_m40c, ff
@@ -140,7 +141,7 @@ Power-up output, offset cancelled       at most 1 dB         0.024 dB           
 ======================================  ===================  ==================  ====================  ==================
 
 Figures 1 and 2 show the gain, phase and input noise density at the five
-corners (whole run, the five drawn cells extracted).
+corners (whole run, every leaf cell extracted).
 
 .. figure:: gain_phase.png
 
@@ -227,7 +228,9 @@ Capacitance added on each of outp and outn lowers it by about 19 MHz per
 pF (47.1 MHz with 50 fF, 46.2 MHz with 100 fF, 45.3 MHz with 150 fF), so
 about 165 fF a side, the macro's own output wiring and taps included,
 takes the worst corner to the drawn macro's 45 MHz floor (signoff sim, ac
-with capacitors on outp and outn, ss_3v0_85c, every drawn cell extracted).
+with capacitors on outp and outn, ss_3v0_85c, the five signal-path cells
+extracted). With the whole macro extracted the bandwidth is 46.8 MHz at
+ss_3v0_85c (section 8.3).
 
 4.2 Gain over the crossed corners
 ---------------------------------
@@ -350,8 +353,10 @@ slack is about 39 ns).
 7 Power-up
 ==========
 
-The amplifier settles within 0.11 us of vdd reaching 90% in either supply
-order, with trst_n left open (whole run; slowest at ss_3v0_85c). Before the
+The amplifier settles within 0.114 us of vdd reaching 90% in either supply
+order, with trst_n left open (whole run; slowest at ss_3v0_85c). The bench
+holds vddd off for 15 us after vdd and raises it in 2 us, then raises
+vddd first. Before the
 repair of stage 3's window the bandgap in hb_bias set the slowest corner,
 0.99 us at ss_3v0_m40c (whole run of commit 2b65690). While vddd is absent the level
 shifters hold the normal-mode state, and every flip-flop of the test logic is
@@ -374,7 +379,8 @@ routed GDS by one more script, and signed off as a drawn block of its own.
 ---------
 
 The table below gives each cell's area and row, from the `signoff run` of
-each cell's configuration (extracted, the five locked corners).
+each cell's configuration in the `.ci/run` of commit fb0262c (extracted,
+the five locked corners, SIGNOFF PASS each).
 
 ================  =========  ================================================  ===================  ==========================
 Cell              Area       Row                                               Limit                Worst, extracted
@@ -390,7 +396,7 @@ hb_atten          9823 um2   settling within 40 uV after its enable            a
 hb_levelshift     937 um2    delay into the input switch's gates               at most 50 ns        21.1 ns, ss_3v0_85c
 hb_levelshift_on  937 um2    delay into the input switch's gates               at most 50 ns        21.7 ns, ss_3v0_85c
 hb_supplyok       872 um2    vddd falling to vddd_ok below vdd/2               at most 600 ns       524.5 ns, ss_3v0_85c
-hb_pulldown       560 um2    released trst_n pulled below 0.2 V                at most 500 ns       10.7 ns, ss_3v0_85c
+hb_pulldown       560 um2    released trst_n pulled below 0.2 V                at most 500 ns       9.87 ns, ss_3v0_85c
 hb_inhold         2018 um2   step left on stage 1's input after the break      at most 200 mV       42.8 mV, sf_3v6_m40c
 ================  =========  ================================================  ===================  ==========================
 
@@ -523,3 +529,53 @@ tsel0   north  Metal5      114.5, 483.0
 
 vdd and vss reach the rings only through their pins. The rest of the
 macro's metal is one obstruction in the LEF.
+
+8.3 Schematic against extracted
+-------------------------------
+
+The table below gives each row at the corner where the whole run of the
+`.ci/run` of commit fb0262c found it worst, from the schematics (every
+cell from its schematic, no estimated wire load left in any; signoff sim
+--schematic at that corner), with the thirteen leaf cells extracted (that
+whole run) and, for the macro's rows, with the whole macro extracted (the
+same `.ci/run`, signoff/hogback_macro.toml). Each change is against the
+schematic, and a change over 5% is flagged. The rows over mismatch
+samples (gain over mismatch, stage 3's margins, the offset) and the rows
+of the model, the logic bench and the flow are left out, and the power-up
+output error and the test-mode gain error were not run on the schematic
+at their worst corner.
+
+========================  ===========  ============  ====================  ====================  =======
+Row                       Corner       Schematic     Leaves extracted      Macro extracted       Over 5%
+========================  ===========  ============  ====================  ====================  =======
+Gain, 1 MHz               ff_3v6_m40c  23.93 dB      23.85 dB (-0.3%)      23.85 dB (-0.3%)
+-3 dB bandwidth           ss_3v0_85c   54.7 MHz      48.0 MHz (-12.2%)     46.8 MHz (-14.3%)     yes
+Input noise, 1 MHz        ss_3v0_85c   4.92 nV/rtHz  4.66 nV/rtHz (-5.3%)  4.66 nV/rtHz (-5.3%)  yes
+IM3, 0.8 V p-p            ss_3v0_m40c  -51.73 dBc    -51.46 dBc (+0.5%)
+Common-mode phase margin  ff_3v6_m40c  64.52 deg     63.85 deg (-1.0%)
+Test-mode gain error      ss_3v0_m40c  not run       0.0153 dB
+Supply current            tt_3v3_27c   4.46 mA       4.46 mA (+0.1%)
+Transient gain, typical   tt_3v3_27c   23.59 dB      23.50 dB (-0.4%)
+Transient gain            ss_3v0_85c   23.29 dB      23.20 dB (-0.4%)
+Power-up settling         ss_3v0_85c   0.112 us      0.114 us (+1.8%)
+Power-up output error     ss_3v0_m40c  not run       0.032 dB
+Level drop                ss_3v0_m40c  1.320 V       1.310 V (-0.8%)
+Bandgap loop margin       ff_3v6_m40c  70.19 deg     69.07 deg (-1.6%)
+Stage 1 pair margin       ss_3v0_85c   0.976 V       0.979 V (+0.2%)
+Stage 1 tail margin       ss_3v0_85c   0.229 V       0.229 V (+0.1%)
+Stage 2 pair margin       ss_3v0_m40c  0.258 V       0.265 V (+2.7%)
+Stage 2 tail margin       ss_3v0_85c   0.390 V       0.393 V (+0.9%)
+Pair margin, any stage    ss_3v0_85c   0.268 V       0.258 V (-3.9%)
+Tail margin, any stage    ss_3v0_85c   0.229 V       0.229 V (+0.1%)
+hb_cmfb tail margin       ss_3v0_85c   0.365 V       0.367 V (+0.5%)
+hb_cmfb pair margin       ss_3v0_85c   1.282 V       1.278 V (-0.3%)
+hb_cmfb mirror margin     tt_3v3_27c   0.642 V       0.645 V (+0.5%)
+hb_bias cascode margin    ss_3v0_85c   0.199 V       0.203 V (+1.9%)
+Switch overdrive          ff_3v6_m40c  0.344 V       0.346 V (+0.6%)
+========================  ===========  ============  ====================  ====================  =======
+
+The bandwidth falls 12% with the leaves extracted and 14% with the macro
+extracted, because the schematics carry no wire load now that every cell
+is drawn: stage 3's output and stage 2's output see their own wiring and
+the taps only when extracted. The input noise reads 5% lower extracted
+than on the schematics; the cause was not looked into.

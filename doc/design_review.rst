@@ -373,7 +373,10 @@ closed below with the run that covers it.
      - Cell configurations run side by side beside signoff/hogback.toml,
        each on one core, the macro's on two, all at a lower priority than
        the whole amplifier's run.
-     - The CI time of the clean-clone run (README, Results).
+     - The CI time of the clean-clone run: 39 minutes for commit
+       fb0262c, over the 25 minutes that CI is meant to take, because the
+       whole amplifier's run alone took 36.7 minutes once the test network
+       was drawn. Open.
    * - M4
      - DC leaf rows cannot move with a capacitance-only extraction, and
        input wire resistance is not extracted.
@@ -489,7 +492,7 @@ every drawn cell extracted, commit 6b5392e).
      - The macro's bandwidth row, macro_bandwidth of
        signoff/hogback_macro.toml, with the whole macro extracted: 46.8 MHz
        at ss_3v0_85c against 45 MHz, where the leaves alone give 48.0 MHz
-       (signoff run of both configurations on the tree of commit 396f136).
+       (the `.ci/run` of commit fb0262c).
        Closed.
    * - S1
      - A constant-gm current in stage 3 spreads 1.5 to 2.7 times over the

@@ -42,21 +42,21 @@ are off, in the break cycle of every change of test setting.
 ## Results
 
 The figures below come from the whole `signoff run signoff/hogback.toml`
-of one `.ci/run` on a fresh clone of commit dc2d94f (1270 s of
-specification checks at -j 8, all three planted faults caught, 23 minutes
-10 seconds in all). The five drawn cells (hb_stage1, hb_stage2, hb_stage3,
-hb_cmfb and hb_bias) were simulated extracted from their layouts
-(capacitance only), and the test network from its schematics. Each row
-gives the worst figure over the five locked corners, the corner where it
-falls, and the typical figure at tt_3v3_27c. The mismatch rows draw 8 fixed
-seeds a corner (30 for the offset). The datasheet (doc/datasheet.rst) gives
-the same figures with plots.
+of one `.ci/run` on a fresh clone of commit fb0262c (2031 s of
+specification checks at -j 8, all three planted faults caught, 39 minutes
+in all, against the 25 minutes that the CI is meant to take; see below).
+All thirteen leaf cells were simulated extracted from their layouts
+(capacitance only), and the test logic as the flow's routed netlist. Each
+row gives the worst figure over the five locked corners, the corner where
+it falls, and the typical figure at tt_3v3_27c. The mismatch rows draw 8
+fixed seeds a corner (30 for the offset). The datasheet (doc/datasheet.rst)
+gives the same figures with plots.
 
 | Row | Limit | Worst | at | tt_3v3_27c |
 |---|---|---|---|---|
 | gain, source to load, 1 MHz | 22.5 to 24.5 dB | 23.29 to 23.85 dB | ss_3v0_85c, ff_3v6_m40c | 23.60 dB |
 | gain_mismatch, 40 samples | 22.5 to 24.5 dB | 23.16 to 23.95 dB | ss_3v0_85c s5, ff_3v6_m40c s6 | sigma 0.079 dB (8 samples) |
-| bandwidth, -3 dB | at least 30 MHz | 48.1 MHz | ss_3v0_85c | 54.1 MHz |
+| bandwidth, -3 dB | at least 30 MHz | 48.0 MHz | ss_3v0_85c | 54.0 MHz |
 | noise, input-referred, 1 MHz | at most 8 nV/rtHz | 4.66 nV/rtHz | ss_3v0_85c | 3.96 nV/rtHz |
 | im3, 4.9 and 5.1 MHz, 0.8 V p-p composite | at most -45 dBc | -51.5 dBc | ss_3v0_m40c | -54.3 dBc |
 | cm_phase_margin | at least 55 deg | 63.9 deg | ff_3v6_m40c | 68.1 deg |
@@ -64,29 +64,29 @@ the same figures with plots.
 | supply_current (typical corner only) | at most 5 mA | | | 4.46 mA |
 | function_typical, transient, 0.8 V p-p | 22.5 to 24.5 dB | | | 23.50 dB |
 | function, transient, 0.8 V p-p | 22.5 to 24.5 dB | 23.20 to 23.74 dB | ss_3v0_85c, ff_3v6_m40c | 23.50 dB |
-| startup, both supply orders | at most 10 us | 0.11 us | ss_3v0_85c | 0.10 us |
+| startup, both supply orders | at most 10 us | 0.114 us | ss_3v0_85c | 0.100 us |
 | startup_output, offset cancelled | at most 1 dB | 0.032 dB | ss_3v0_m40c | 0.024 dB |
 | level_drop, vdd to stage 3's input | 1.204 to 1.471 V | 1.310 to 1.344 V | ss_3v0_m40c, ff_3v6_m40c | 1.337 V |
 | bias_loop_margin, bandgap loop | at least 60 deg | 69.1 deg | ff_3v6_m40c | 73.2 deg |
 | pair_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.258 V (stage 3) | ss_3v0_85c | 0.289 V |
 | tail_margin, Vds - Vdsat at crest and trough | at least 0.1 V | 0.229 V (stage 1) | ss_3v0_85c | 0.414 V |
-| stage3_pair_margin, over 8 samples a corner | at least 0.15 V | 0.219 V | ss_3v0_m40c s1 | sigma 22.4 mV (8 samples) |
-| stage3_tail_margin, over 8 samples a corner | at least 0.15 V | 0.235 V | ss_3v0_85c s2 | sigma 13.4 mV (8 samples) |
+| stage3_pair_margin, over 8 samples a corner | at least 0.15 V | 0.218 V | ss_3v0_m40c s1 | sigma 21.4 mV (8 samples) |
+| stage3_tail_margin, over 8 samples a corner | at least 0.15 V | 0.235 V | ss_3v0_85c s8 | sigma 13.6 mV (8 samples) |
 | bias_copy_margin, hb_bias's cascodes M8 and M10 | at least 0.1 V | 0.203 V | ss_3v0_85c | 0.595 V |
 | switch_overdrive at the output crest | at least 0.15 V | 0.346 V | ff_3v6_m40c | 0.385 V |
 | model_noise, model against transistors, 1 MHz | at most 1 dB | 0.011 dB | ss_3v0_85c | 0.009 dB |
 | logic_bench, logic_reset (Icarus, RTL) | 0, 0 | | | 0, 0 |
 | flow_routed, routing and antenna violations | 0 | | | 0 |
-| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | | | 0.391 ns, 0.121 ns |
+| flow_slack_slow, flow_slack_fast, 5% derate | at least 0 ns | | | 0.385 ns, 0.122 ns |
 | offset_sigma (stretch), 30 samples | at most 1.5 mV | | | 0.99 mV |
 | sfdr (stretch, model), 5 MHz, 0.2 V p-p | at least 70 dB | 74.2 dB | ss_3v0_m40c | 76.9 dB |
 
 The headroom bench also prints the margin of each stage (project rows
 stage1_pair_margin to stage3_tail_margin; stage 3's, held to at least
 0.15 V, run over the 8 mismatch samples of each corner), all at least
-0.219 V in the same run, and of hb_cmfb's tails, error pair and mirror
+0.218 V in the same run, and of hb_cmfb's tails, error pair and mirror
 (cmfb_tail_margin, cmfb_pair_margin and cmfb_mirror_margin, at least
-0.36 V). Every margin comes from gauge devices held at the node voltages of
+0.367 V). Every margin comes from gauge devices held at the node voltages of
 its device, so it stays readable once the cell is extracted. The headroom
 bench sweeps the input once through the output's trough and crest and
 reads each state where the load crosses -0.4 and +0.4 V, linear between
@@ -96,6 +96,22 @@ The model figures are from the model bench (model, parameters from block
 benches at each corner), the flow figures from the stock OpenROAD flow at
 its slow and fast corners, and the rest from the transistors. signoff/pending
 is empty.
+
+The same `.ci/run` gave SIGNOFF PASS on every leaf cell's configuration
+and on signoff/hogback_macro.toml, the assembled macro (DRC, LVS, LEF, its
+rows and its planted fault). With the whole macro extracted, inter-cell
+wiring included, the gain spans 23.29 to 23.85 dB, the bandwidth is at
+least 46.8 MHz (ss_3v0_85c, against the macro's 45 MHz floor) and the
+input noise at most 4.66 nV/rtHz (ss_3v0_85c).
+
+The run took 39 minutes from the start of `.ci/run` to its end: 2.3
+minutes of netlists, the test logic's flow, layouts and tests, then 36.7
+minutes of the whole amplifier's run (2031 s of rows and 167 s of faults),
+beside which every cell configuration and the macro's ended. The
+amplifier's run grew with the drawn test network: the testmode bench took
+about 1050 to 1120 s a corner against 730 to 810 s before, and the powerup
+bench's 10 ns step limit doubles its share. This is over the 25 minutes
+that CI is meant to take, and it stays open.
 
 Three planted faults are patches that signoff applies to a copy, each of
 which says in its first lines that it is a deliberate test bug. All three
@@ -162,7 +178,9 @@ kind analog, which includes the locked corner file signoff/drawn.limits.toml
 and holds one row that the cell's capacitance-only extraction can move
 (the datasheet, section 8.1, gives each row, its limit and its reason).
 signoff/hogback.toml simulates every locked row with all thirteen leaf
-cells extracted.
+cells extracted. The planted layout fault mirror_diode_drain of
+signoff/hb_stage1.toml lands the drain of the mirror diode M4 on the tail
+bus, and LVS catches it.
 
 The macro is assembled by layout/hogback.tcl from the cells' GDS and the
 test logic's routed GDS, which it reads as they stand. The placement of
