@@ -542,8 +542,7 @@ same `.ci/run`, signoff/hogback_macro.toml). Each change is against the
 schematic, and a change over 5% is flagged. The rows over mismatch
 samples (gain over mismatch, stage 3's margins, the offset) and the rows
 of the model, the logic bench and the flow are left out, and the power-up
-output error and the test-mode gain error were not run on the schematic
-at their worst corner.
+output error was not run on the schematic at its worst corner.
 
 ========================  ===========  ============  ====================  ====================  =======
 Row                       Corner       Schematic     Leaves extracted      Macro extracted       Over 5%
@@ -553,7 +552,7 @@ Gain, 1 MHz               ff_3v6_m40c  23.93 dB      23.85 dB (-0.3%)      23.85
 Input noise, 1 MHz        ss_3v0_85c   4.92 nV/rtHz  4.66 nV/rtHz (-5.3%)  4.66 nV/rtHz (-5.3%)  yes
 IM3, 0.8 V p-p            ss_3v0_m40c  -51.73 dBc    -51.46 dBc (+0.5%)
 Common-mode phase margin  ff_3v6_m40c  64.52 deg     63.85 deg (-1.0%)
-Test-mode gain error      ss_3v0_m40c  not run       0.0153 dB
+Test-mode gain error      ss_3v0_m40c  0.0151 dB     0.0153 dB (+1.1%)
 Supply current            tt_3v3_27c   4.46 mA       4.46 mA (+0.1%)
 Transient gain, typical   tt_3v3_27c   23.59 dB      23.50 dB (-0.4%)
 Transient gain            ss_3v0_85c   23.29 dB      23.20 dB (-0.4%)
