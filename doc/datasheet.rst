@@ -23,17 +23,17 @@ level of stage 3's input through a bleed in stage 2 (section 4.1). A
 common-mode loop with a switch-replica reference steers part of stage 3's
 tail, and part of stage 3's degeneration is an rhigh resistor that holds
 its gain over temperature (section 4.2). In test mode a tester drives the input through an rppd attenuator and
-reads each stage's output at DC on a differential test bus. The signal path
-and its bias (hb_stage1, hb_stage2, hb_stage3, hb_cmfb and hb_bias) are
-drawn. Every figure of the whole amplifier below is simulated with these
-five cells extracted (capacitance only) and the test network from its
-schematics.
+reads each stage's output at DC on a differential test bus. Every cell is
+drawn, and the macro is assembled from the cells and the test logic's
+routed layout (section 8).
 
 Every figure below names the run that made it and whether it is a model,
 schematic or extracted figure. "Whole run" means one whole
 `signoff run signoff/hogback.toml` on the sources of this release, in which
-the five drawn cells were simulated extracted from their layouts
-(capacitance only) and every other cell from its schematic.
+all thirteen leaf cells were simulated extracted from their layouts
+(capacitance only) and the test logic as the flow's routed netlist. The
+macro's own rows are simulated with the whole macro extracted (section
+8.3).
 Worst figures are over the five locked corners, and typical figures are at
 tt_3v3_27c.
 
