@@ -170,10 +170,15 @@ proc strap {xc bus_a bus_b via} {
 
 # substrate tie with one row of contacts along its middle
 proc tap {x1 y1 x2 y2} {
-    rect hvpsd $x1 $y1 $x2 $y2
+    tie hvpsd hvpsc $x1 $y1 $x2 $y2
+}
+
+# diffusion tie under Metal1, with one row of contacts along its middle
+proc tie {diffusion contact x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
     rect m1 $x1 $y1 $x2 $y2
     set inset [expr {(min($x2 - $x1, $y2 - $y1) - 0.3) / 2.0}]
-    rect hvpsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
 }
 
 proc label_port {name layer x1 y1 x2 y2 index} {
@@ -225,10 +230,7 @@ proc dummy_tie {inner top bus} {
 
 # n-well tie with one row of contacts along its middle
 proc ntap {x1 y1 x2 y2} {
-    rect hvnsd $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    set inset [expr {(min($x2 - $x1, $y2 - $y1) - 0.3) / 2.0}]
-    rect hvnsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    tie hvnsd hvnsc $x1 $y1 $x2 $y2
 }
 
 # vertical Metal4 strap through a list of buses of one net
@@ -1009,10 +1011,7 @@ proc column_to_ring {bbox part k y} {
 
 # lv n-well tie with one row of contacts along its middle
 proc lv_ntap {x1 y1 x2 y2} {
-    rect nsd $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    set inset [expr {(min($x2 - $x1, $y2 - $y1) - 0.3) / 2.0}]
-    rect nsc [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    tie nsd nsc $x1 $y1 $x2 $y2
 }
 
 # Port on a Metal4 strip from x1 to x2, 1.5 um tall and centred on a

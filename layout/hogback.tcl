@@ -336,6 +336,8 @@ set pins {
     tsel1   m5  112.7  482.0 113.3  484.0  input  signal
     tsel0   m5  114.2  482.0 114.8  484.0  input  signal
 }
+
+# ----------------------------------------------------------------------------
 # Procedures
 # ----------------------------------------------------------------------------
 
@@ -453,14 +455,28 @@ proc pin {name layer x1 y1 x2 y2 index class use} {
     select clear
 }
 
-# ----------------------------------------------------------------------------
-# Cells
-
 # TopVia1 and TopVia2 over a Metal5 point, for vss
 proc top2via {spec} {
     lassign [point $spec] x y
     rect via5 [expr {$x - 0.9}] [expr {$y - 0.9}] [expr {$x + 0.9}] [expr {$y + 0.9}]
     rect via6 [expr {$x - 1.1}] [expr {$y - 1.1}] [expr {$x + 1.1}] [expr {$y + 1.1}]
+}
+
+# The test logic's pins, centred as the flow's DEF places them
+proc def_pins {def inst} {
+    lassign [dict get $::instances $inst] origin_x origin_y
+    set text [read [set file [open $def]]]
+    close $file
+    require {[regexp {UNITS DISTANCE MICRONS (\d+)} $text -> units]} "no units in $def"
+    set count 0
+    foreach {-> name x1 y1 x2 y2 x y} [regexp -all -inline -- \
+            {- (\S+) \+ NET \S+ \+ DIRECTION \w+ \+ USE SIGNAL\s+\+ PORT\s+\+ LAYER Metal5 \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)\s+\+ FIXED \( (-?\d+) (-?\d+) \) N ;} $text] {
+        set name ctl.[string map {[ "" ] ""} $name]
+        dict set ::points $name [list [expr {$origin_x + ($x + ($x1 + $x2) / 2.0) / $units}] \
+            [expr {$origin_y + ($y + ($y1 + $y2) / 2.0) / $units}]]
+        incr count
+    }
+    require {$count == 11} "$def gives $count fixed Metal5 signal pins, not 11"
 }
 
 # ----------------------------------------------------------------------------
@@ -504,22 +520,6 @@ foreach {name inst layer x y} $access {
     set point [at $inst $x $y]
     stack $layer {*}$point
     dict set points $name $point
-}
-# The test logic's pins, centred as the flow's DEF places them
-proc def_pins {def inst} {
-    lassign [dict get $::instances $inst] origin_x origin_y
-    set text [read [set file [open $def]]]
-    close $file
-    require {[regexp {UNITS DISTANCE MICRONS (\d+)} $text -> units]} "no units in $def"
-    set count 0
-    foreach {-> name x1 y1 x2 y2 x y} [regexp -all -inline -- \
-            {- (\S+) \+ NET \S+ \+ DIRECTION \w+ \+ USE SIGNAL\s+\+ PORT\s+\+ LAYER Metal5 \( (-?\d+) (-?\d+) \) \( (-?\d+) (-?\d+) \)\s+\+ FIXED \( (-?\d+) (-?\d+) \) N ;} $text] {
-        set name ctl.[string map {[ "" ] ""} $name]
-        dict set ::points $name [list [expr {$origin_x + ($x + ($x1 + $x2) / 2.0) / $units}] \
-            [expr {$origin_y + ($y + ($y1 + $y2) / 2.0) / $units}]]
-        incr count
-    }
-    require {$count == 11} "$def gives $count fixed Metal5 signal pins, not 11"
 }
 def_pins $routed_def xctl
 
