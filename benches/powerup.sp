@@ -8,8 +8,9 @@
 * supplies: the ramps serve the transients, which start from zero (uic),
 * and the DC values the closing operating points. With every leaf cell
 * extracted, a 1 us rise of vddd stopped the vdd-first run at ss_3v0_m40c
-* on a 2.5e-20 s step as vddd passed 0.43 V, whatever the step limits and
-* tolerances; it runs through with a 2 us rise.
+* on a 2.5e-20 s step as vddd passed 0.43 V, with each step limit, trtol,
+* gmin and shunt capacitor tried and with KLU; it runs through with a 2 us
+* rise (Hogback design failures, section 26).
 vdd   vdd  0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
 vddd  vddd 0 dc {vddd} pwl(0 0 {t_vddd} 0 {t_vddd+t_vddd_rise} {vddd})
 vref  vref 0 dc {vdd}  pwl(0 0 {t_vdd}  0 {t_vdd+1u}  {vdd})
